@@ -1,0 +1,265 @@
+# Whole-circuit runs of Cuari: deck, simulation and figures
+
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] timing.tcl]
+
+namespace eval whole {
+    variable period 1e-9
+    # Power-up, bench edges and the CDR stand-in
+    variable supplyRise 5e-9
+    variable cmlEdge 100e-12
+    variable codeLatency 1
+}
+
+proc whole::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "whole: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# A project file with $ROOT replaced, placed in the run folder
+proc whole::localize {root folder relative} {
+    set source [file join $root $relative]
+    if {![file readable $source]} {
+        error "whole: no file $relative"
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    set target [file join $folder [file tail $relative]]
+    set channel [open $target w]
+    puts -nonewline $channel [string map [list {$ROOT} $root {${ROOT}} $root] $text]
+    close $channel
+    return $target
+}
+
+proc whole::write_codes {path hold codes} {
+    set channel [open $path w]
+    puts $channel [format %02x $hold]
+    foreach code $codes {
+        puts $channel [format %02x $code]
+    }
+    close $channel
+}
+
+# Writes the deck and returns its path. CODE comes from a stand-in for a CDR clocked by OUT.
+proc whole::deck {folder header netlist includes release stop powerFrom powerTo} {
+    variable period
+    variable supplyRise
+    variable cmlEdge
+    set half [expr {$period / 2.0}]
+    set quarter [expr {$period / 4.0}]
+    set width [expr {$half - $cmlEdge}]
+    set lines {}
+    lappend lines "* Cuari whole circuit"
+    lappend lines ".include \"$header\""
+    lappend lines ".include \"$netlist\""
+    foreach file $includes {
+        lappend lines ".include \"$file\""
+    }
+
+    lappend lines "" "* supplies, VREF behind its 10 ohm source"
+    lappend lines "Vvdd vdd 0 pwl(0 0 $supplyRise {vdd})"
+    lappend lines "Vvref vref_source 0 pwl(0 0 $supplyRise {vref})"
+    lappend lines "Rvref vref_source vref 10"
+
+    lappend lines "" "* bench CML, 0.3 V p-p a side about VDD - 0.3 V, 50 ohm, 60 ps 20-80% edges"
+    foreach {name start low high} [list \
+            ckip 0 -0.45 -0.15 ckin 0 -0.15 -0.45 \
+            ckqp $quarter -0.45 -0.15 ckqn $quarter -0.15 -0.45] {
+        lappend lines "V$name ${name}_source vdd pulse($low $high $start $cmlEdge $cmlEdge $width $period)"
+        lappend lines "R$name ${name}_source $name 50"
+    }
+
+    lappend lines "" "* reset released once the tracking loop has settled"
+    lappend lines "Vrst rst_source 0 pwl(0 0 $release 0 [expr {$release + 50e-12}] {vdd})"
+    lappend lines "Rrst rst_source rst_n 200"
+
+    lappend lines "" "* CDR stand-in clocked by OUT"
+    lappend lines "Aprobe \[done out\] \[done_digital out_digital\] threshold"
+    lappend lines ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
+    lappend lines "Acdr \[done_digital out_digital\] \[c6 c5 c4 c3 c2 c1 c0\] null stepper"
+    lappend lines ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"code_stepper.vvp\"\]"
+    lappend lines "Acode \[c6 c5 c4 c3 c2 c1 c0\] \[code6_source code5_source code4_source code3_source code2_source code1_source code0_source\] driver"
+    lappend lines ".model driver dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"
+    foreach bit {6 5 4 3 2 1 0} {
+        lappend lines "Rcode$bit code${bit}_source code$bit 200"
+    }
+
+    lappend lines "" "* device under test, OUT into a 20 fF next stage"
+    lappend lines "Xdut ckip ckin ckqp ckqn code6 code5 code4 code3 code2 code1 code0 rst_n done out vref vdd 0 cuari"
+    lappend lines "Cout out 0 20f"
+
+    set saved "v(ckip) v(ckin) v(out) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
+    lappend lines "" ".save $saved i(vvdd) i(vvref)"
+    lappend lines ".tran 10p $stop"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "meas tran idd avg i(vvdd) from=$powerFrom to=$powerTo"
+    lappend lines "meas tran iref avg i(vvref) from=$powerFrom to=$powerTo"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata [file join $folder wave.txt] $saved"
+    lappend lines ".endc"
+    lappend lines ".end"
+
+    set path [file join $folder whole.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+# Runs ngspice on the deck and returns its log; any error stops the bench
+proc whole::simulate {folder deck} {
+    set log [file join $folder whole.log]
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "whole: ngspice failed ($message); see $log"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?n)^\s*Error\M.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*\$fatal.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "whole: ngspice reported '[string trim $line]'; see $log"
+        }
+    }
+    return [list $text $seconds]
+}
+
+# Value of a meas line in the log; a failed or absent measure stops the bench
+proc whole::measure {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        error "whole: the measure $name gave no value"
+    }
+    return $value
+}
+
+# Codes sampled from the CODE pins, one for each output edge. The register takes CODE on the
+# comparator edge shortly before an OUT edge and applies it to the next ramp, so edge i runs
+# at the code that stood a quarter period before edge i - latency.
+proc whole::edge_codes {wave edges threshold} {
+    variable period
+    variable codeLatency
+    set times [waveform::column $wave time]
+    foreach bit {6 5 4 3 2 1 0} {
+        set bits($bit) [waveform::column $wave v(code$bit)]
+    }
+    set codes {}
+    set count [llength $edges]
+    for {set i 0} {$i < $count} {incr i} {
+        set earlier [expr {$i - $codeLatency}]
+        if {$earlier < 0} {
+            lappend codes ""
+            continue
+        }
+        set at [expr {[lindex $edges $earlier] - $period / 4.0}]
+        set code 0
+        foreach bit {6 5 4 3 2 1 0} {
+            set code [expr {$code * 2 + ([waveform::sample $times $bits($bit) $at] > $threshold)}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Output edges, their delays against the CKI crossing and their codes, from done onwards
+proc whole::edges {wave vdd} {
+    set times [waveform::column $wave time]
+    set out [waveform::column $wave v(out)]
+    set difference {}
+    foreach p [waveform::column $wave v(ckip)] n [waveform::column $wave v(ckin)] {
+        lappend difference [expr {$p - $n}]
+    }
+    set references [waveform::crossings $times $difference 0.0 rise]
+    set rises [waveform::crossings $times $out [expr {$vdd / 2.0}] rise]
+    set falls [waveform::crossings $times $out [expr {$vdd / 2.0}] fall]
+    set doneAt [waveform::crossings $times [waveform::column $wave v(done)] [expr {$vdd / 2.0}] rise]
+    if {[llength $doneAt] == 0} {
+        error "whole: calibration never raised done"
+    }
+    return [dict create references $references rises $rises falls $falls done [lindex $doneAt 0]]
+}
+
+# Segments of settled codes after done, as timing::segments gives them
+proc whole::code_segments {wave edges vdd} {
+    set rises {}
+    foreach rise [dict get $edges rises] {
+        if {$rise > [dict get $edges done]} {
+            lappend rises $rise
+        }
+    }
+    set codes [whole::edge_codes $wave $rises [expr {$vdd / 2.0}]]
+    set delays [timing::delays $rises [dict get $edges references]]
+    set keptDelays {}
+    set keptCodes {}
+    foreach pair $delays {
+        set index [lsearch -exact -real $rises [lindex $pair 0]]
+        set code [lindex $codes $index]
+        if {$code ne ""} {
+            lappend keptDelays $pair
+            lappend keptCodes $code
+        }
+    }
+    return [timing::segments $keptDelays $keptCodes]
+}
+
+# One whole-circuit run at the corner signoff gives. The codes are held for skip + average
+# output cycles each after done, and each code's settled delay averages the last average
+# edges. Returns the figures' raw material as a dict.
+proc whole::run {sequence skip average release} {
+    variable period
+    set root [pwd]
+    set folder [whole::environment SIGNOFF_DIR]
+    set vdd [whole::environment SIGNOFF_VDD]
+    set calibrationCycles 40
+    set stop [expr {$release + ($calibrationCycles + [llength $sequence] * ($skip + $average) + 4) * $period}]
+    set measureFrom [expr {$release + 64 * $period}]
+    set measureTo [expr {$release + 80 * $period}]
+
+    whole::write_codes [file join $folder code_stepper.hex] [expr {$skip + $average}] $sequence
+    set stepper [file join $root build cosim code_stepper.vvp]
+    if {![file readable $stepper]} {
+        error "whole: $stepper is missing; run make cosim"
+    }
+    file delete [file join $folder code_stepper.vvp]
+    file link -symbolic [file join $folder code_stepper.vvp] $stepper
+    set includes {}
+    foreach file {spice/core.spice spice/sar_cal.spice spice/cuari.spice} {
+        lappend includes [whole::localize $root $folder $file]
+    }
+    set deck [whole::deck $folder [whole::environment SIGNOFF_HEADER] [whole::environment SIGNOFF_NETLIST] \
+        $includes $release $stop $measureFrom $measureTo]
+
+    cd $folder
+    lassign [whole::simulate $folder $deck] log seconds
+    cd $root
+
+    set wave [waveform::read [file join $folder wave.txt]]
+    set edges [whole::edges $wave $vdd]
+    set segments [whole::code_segments $wave $edges $vdd]
+    set settled [timing::settled $segments $skip $average $period]
+    set measured [lmap entry $settled {lindex $entry 0}]
+    if {$measured ne $sequence} {
+        error "whole: the codes measured ($measured) are not the sequence ($sequence)"
+    }
+    lassign [timing::edge_faults [dict get $edges rises] $measureFrom $period] missing extra
+    return [dict create log $log seconds $seconds edges $edges segments $segments settled $settled \
+        stop $stop from $measureFrom to $measureTo missing $missing extra $extra]
+}
+
+proc whole::common_figures {result release} {
+    variable period
+    set edges [dict get $result edges]
+    set segments [dict get $result segments]
+    set settled [dict get $result settled]
+    puts "done_cycles = [format %.1f [expr {([dict get $edges done] - $release) / $period}]]"
+    puts "missing_edges = [dict get $result missing]"
+    puts "extra_edges = [dict get $result extra]"
+    puts "first_edge_lsb = [format %.3f [timing::first_edge_error $segments $settled $period]]"
+    puts "simulated_ns = [format %.1f [expr {[dict get $result stop] * 1e9}]]"
+    puts "cpu_s = [format %.1f [dict get $result seconds]]"
+}
