@@ -6,22 +6,20 @@ BUILD   := build
 SIGNOFF := signoff
 
 .PHONY: all cosim sim check test signoff pending clean \
-        pi walk ramp loop noise clock ontime
+        pi walk ramp loop noise clock ontime comp
 
 all: cosim
 
 # Co-simulated calibration logic
 cosim:
-
-# CDR stand-in for the whole-circuit benches
-cosim: $(BUILD)/cosim/code_stepper.vvp
-
-$(BUILD)/cosim/code_stepper.vvp: bench/code_stepper.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	mkdir -p $(BUILD)/cosim
+	ln -sf ../../rtl/sar_cal_cosim.sv $(BUILD)/cosim/sar_cal_cosim.v
+	cd $(BUILD)/cosim && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
+	  -sv --top-module sar_cal_cosim sar_cal_cosim.v ../../rtl/sar_cal.sv
+	test -f $(BUILD)/cosim/sar_cal_cosim.so
 
 # Benches, one corner
-pi walk ramp loop noise clock ontime: cosim
+pi walk ramp loop noise clock ontime comp: cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 sim: pi

@@ -7,7 +7,7 @@ for {set code 0} {$code < 128} {incr code} {
     lappend sequence $code
 }
 lappend sequence 0 32 31 64 63 96 95 0 127
-set release 300e-9
+set release 200e-9
 set result [whole::run $sequence 1 2 $release]
 
 set period $whole::period

@@ -46,7 +46,7 @@ First review
        dropped or a runt started the ramp.
      - serious
      - Code taken on the cycle's comparator edge, a first-edge gate, a one-hot
-       make-before-break select.
+       make-before-break select (the select was later replaced, see S3).
      - ``walk`` (bad_steps) at tt; ``pi`` (bad_steps) at every corner
    * - R5
      - With t1 of 100 to 125 ps, code 31 fires at 492 to 517 ps against the reset at 500 ps.
@@ -137,11 +137,26 @@ Second review
        new one is still high gives a runt on cksel, which restarts a half-reset ramp and re-arms
        the first-edge gate (slow and cold, code 31 to 32).
      - serious
-     - See the qmux description in the datasheet.
-     - ``clock`` and ``walk`` at tt
+     - Held. The ramp now starts only at a rising edge of the selected phase, through four
+       identical flip-flops clocked by their own phases with the select as data, and ends at
+       the comparator edge. A select change while a phase is high cannot reach cksel.
+     - ``clock`` (extra_edges, lost_edges, min_high_ps) at tt; ``walk`` and ``pi``
+       (bad_steps)
    * - S2
      - The part calibrates once and the supply then moves inside its range. A starve current
        that does not follow VDD lets Td grow by up to 10%, a duty of about 55%.
      - serious
-     - See the on-time generator in the datasheet.
-     - ``ontime`` (duty after a supply move) at tt
+     - Held, and worse than stated: at a fixed starve current the line's delay falls about 9%
+       from 1.2 to 1.32 V, so a current that follows VDD would not help. The starve reference
+       is a peaking current source run past its peak, whose slope against supply cancels the
+       line's.
+     - rows ``duty_supply_up`` and ``duty_supply_span`` (``ontime`` bench)
+   * - S3
+     - Found in design, not at review. With the plan's select timing a step back (quadrant q
+       to q-1) lands 600 to 650 ps after the old phase rises, since comparator, gate, register
+       and multiplexer take that long, so the earlier phase's next rise at 750 ps leaves
+       244 ps of reset and the edge is lost.
+     - serious
+     - The comparator edge ends the ramp, and the next rising edge of the selected phase
+       starts it, so the reset lasts from the comparator edge to that rise.
+     - ``clock`` (min_reset_ps) at tt; ``walk`` and ``pi`` (bad_steps)

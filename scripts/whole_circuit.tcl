@@ -34,11 +34,25 @@ proc whole::localize {root folder relative} {
     return $target
 }
 
-proc whole::write_codes {path hold codes} {
+# State file of the CDR stand-in, an XSPICE d_state machine. State s drives code
+# s / hold of the list and moves to s + 1 on each OUT rising edge while done is high.
+proc whole::write_states {path hold codes} {
+    set last [expr {[llength $codes] * $hold - 1}]
     set channel [open $path w]
-    puts $channel [format %02x $hold]
-    foreach code $codes {
-        puts $channel [format %02x $code]
+    puts $channel "* CDR stand-in: [llength $codes] codes held for $hold OUT cycles each"
+    for {set state 0} {$state <= $last} {incr state} {
+        set code [lindex $codes [expr {$state / $hold}]]
+        if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+            close $channel
+            error "whole: '$code' is not a code from 0 to 127"
+        }
+        set outputs {}
+        foreach bit {6 5 4 3 2 1 0} {
+            lappend outputs "[expr {($code >> $bit) & 1}]s"
+        }
+        set next [expr {min($state + 1, $last)}]
+        puts $channel "$state [join $outputs] 0 -> $state"
+        puts $channel "[string repeat { } [string length $state]] [string repeat {   } 7]1 -> $next"
     }
     close $channel
 }
@@ -79,8 +93,10 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     lappend lines "" "* CDR stand-in clocked by OUT"
     lappend lines "Aprobe \[done out\] \[done_digital out_digital\] threshold"
     lappend lines ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
-    lappend lines "Acdr \[done_digital out_digital\] \[c6 c5 c4 c3 c2 c1 c0\] null stepper"
-    lappend lines ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"code_stepper.vvp\"\]"
+    lappend lines "Acdr \[done_digital\] out_digital no_reset \[c6 c5 c4 c3 c2 c1 c0\] stepper"
+    lappend lines ".model stepper d_state clk_delay=50p reset_delay=50p state_file=\"code_stepper.txt\" reset_state=0"
+    lappend lines "Anoreset no_reset low"
+    lappend lines ".model low d_pulldown"
     lappend lines "Acode \[c6 c5 c4 c3 c2 c1 c0\] \[code6_source code5_source code4_source code3_source code2_source code1_source code0_source\] driver"
     lappend lines ".model driver dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"
     foreach bit {6 5 4 3 2 1 0} {
@@ -122,7 +138,7 @@ proc whole::simulate {folder deck} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach pattern {{(?n)^\s*Error\M.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*\$fatal.*$}} {
+    foreach pattern {{(?n)^\s*Error\M.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
             error "whole: ngspice reported '[string trim $line]'; see $log"
         }
@@ -220,13 +236,7 @@ proc whole::run {sequence skip average release} {
     set measureFrom [expr {$release + 64 * $period}]
     set measureTo [expr {$release + 80 * $period}]
 
-    whole::write_codes [file join $folder code_stepper.hex] [expr {$skip + $average}] $sequence
-    set stepper [file join $root build cosim code_stepper.vvp]
-    if {![file readable $stepper]} {
-        error "whole: $stepper is missing; run make cosim"
-    }
-    file delete [file join $folder code_stepper.vvp]
-    file link -symbolic [file join $folder code_stepper.vvp] $stepper
+    whole::write_states [file join $folder code_stepper.txt] [expr {$skip + $average}] $sequence
     set includes {}
     foreach file {spice/core.spice spice/sar_cal.spice spice/cuari.spice} {
         lappend includes [whole::localize $root $folder $file]

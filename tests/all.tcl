@@ -20,7 +20,9 @@ if {[file exists $missFile]} {
 
 set failures {}
 proc tcltest::cleanupTestsHook {} {}
-tcltest::configure -verbose {} -testdir $here
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] cuari_tests_[pid]]
+file mkdir $scratch
+tcltest::configure -verbose {} -testdir $here -tmpdir $scratch
 rename tcltest::test tcltest::original_test
 proc tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
@@ -47,5 +49,6 @@ foreach name $failures {
 foreach name $unexpected {
     puts "FAILED: $name"
 }
+file delete -force $scratch
 puts "tests: $passed passed, $failed failed"
 exit [expr {[llength $unexpected] > 0}]

@@ -51,3 +51,16 @@ test whole-environment {a bench run outside signoff fails} -body {
     unset -nocomplain ::env(SIGNOFF_NO_SUCH)
     whole::environment SIGNOFF_NO_SUCH
 } -returnCodes error -match glob -result {*SIGNOFF_NO_SUCH is not set*}
+
+test whole-states {each code is held for hold states, and the last state stays} -body {
+    set path [file join [tcltest::temporaryDirectory] states.txt]
+    whole::write_states $path 2 {31 32}
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    list [llength $lines] [lindex $lines 1] [lindex $lines 5] [string trim [lindex $lines 8]]
+} -result {9 {0 0s 0s 1s 1s 1s 1s 1s 0 -> 0} {2 0s 1s 0s 0s 0s 0s 0s 0 -> 2} {1 -> 3}}
+
+test whole-states-bad-code {a code outside 0 to 127 fails} -body {
+    whole::write_states [file join [tcltest::temporaryDirectory] bad.txt] 2 {31 128}
+} -returnCodes error -result {whole: '128' is not a code from 0 to 127}

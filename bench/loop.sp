@@ -1,0 +1,77 @@
+* Tracking-loop gain by injection at the opamp input
+
+.include ../spice/opamp.spice
+.include ../spice/track.spice
+
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+
+* Feedback tap, 8 of 25 equal rppd units as in the DAC string
+xrs1 vref fb24 0 rppd w=1u l=3u b=0
+xrs2 fb24 fb23 0 rppd w=1u l=3u b=0
+xrs3 fb23 fb22 0 rppd w=1u l=3u b=0
+xrs4 fb22 fb21 0 rppd w=1u l=3u b=0
+xrs5 fb21 fb20 0 rppd w=1u l=3u b=0
+xrs6 fb20 fb19 0 rppd w=1u l=3u b=0
+xrs7 fb19 fb18 0 rppd w=1u l=3u b=0
+xrs8 fb18 fb17 0 rppd w=1u l=3u b=0
+xrs9 fb17 fb16 0 rppd w=1u l=3u b=0
+xrs10 fb16 fb15 0 rppd w=1u l=3u b=0
+xrs11 fb15 fb14 0 rppd w=1u l=3u b=0
+xrs12 fb14 fb13 0 rppd w=1u l=3u b=0
+xrs13 fb13 fb12 0 rppd w=1u l=3u b=0
+xrs14 fb12 fb11 0 rppd w=1u l=3u b=0
+xrs15 fb11 fb10 0 rppd w=1u l=3u b=0
+xrs16 fb10 fb9 0 rppd w=1u l=3u b=0
+xrs17 fb9 vfb 0 rppd w=1u l=3u b=0
+xrs18 vfb fb7 0 rppd w=1u l=3u b=0
+xrs19 fb7 fb6 0 rppd w=1u l=3u b=0
+xrs20 fb6 fb5 0 rppd w=1u l=3u b=0
+xrs21 fb5 fb4 0 rppd w=1u l=3u b=0
+xrs22 fb4 fb3 0 rppd w=1u l=3u b=0
+xrs23 fb3 fb2 0 rppd w=1u l=3u b=0
+xrs24 fb2 fb1 0 rppd w=1u l=3u b=0
+xrs25 fb1 0 0 rppd w=1u l=3u b=0
+
+* Averaged switched-capacitor branch
+* An ideal resistor of 1/(C_BIAS*f/8) stands in for the switched C_BIAS, the usual small-signal
+* model of a switched-capacitor resistor: 1.33 pF (four 300 fF units and their replica load)
+* at 125 MHz gives 6.0 kohm. It is used in this bench only.
+rsc sc 0 6.0k
+
+* Loop break at the opamp input: the inductor closes the loop at DC only, the capacitor injects
+lbreak sc sense 1T
+cinject sense inject 1
+vinject inject 0 dc 0 ac 1
+
+xbias sense sc vfb nbias ncasc ncomp vdd 0 track_bias
+
+* Ramp sink and comparator tail as loads on the bias lines
+xsink1 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink2 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink3 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink4 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink5 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+vsink sink 0 0.25
+xtail tail ncomp 0 0 sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xtail2 tail ncomp 0 0 sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xdecouple ncomp 0 cap_cmim w=8u l=8u
+vtail tail 0 0.3
+
+.ac dec 40 1k 1g
+
+.control
+run
+let loopgain = -v(sc)/v(sense)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+let dc_gain = gain_db[0]
+meas ac crossover when gain_db=0 fall=1
+meas ac phase_at_crossover find phase_deg at=crossover
+let pm = 180 + phase_at_crossover
+let fc_mhz = crossover/1e6
+echo pm_deg = $&pm
+echo crossover_mhz = $&fc_mhz
+echo loop_dc_gain_db = $&dc_gain
+.endc
+.end

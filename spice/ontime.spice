@@ -1,0 +1,206 @@
+* Cuari on-time generator: divide-by-2, trimmed starved delay line, XOR and phase detector
+
+.subckt ontime cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal out pd vdd vss
+
+* Control buffers
+Xicaln calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives four mux gates
+Xicalp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; drives four mux gates
+Xicalpn calp calb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives four mux gates
+Xicalpp calp calb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives four mux gates
+
+* Starve bias
+* A peaking current source run past its peak makes the reference current fall slightly as the
+* supply rises. The length of XRP sets that slope so that the calibrated delay holds within about
+* 2% from 1.08 to 1.32 V. It needs no start-up circuit, because XR1 always conducts.
+XR1 vdd pkx vss rppd w=0.5u l=150u b=0 ; supply-driven input current
+XRP pkx pkd vss rppd w=0.5u l=25u b=0 ; peaking resistor, sets the supply slope
+XMK1 pkd pkx vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; wide so it runs in weak inversion
+XMK2 pref pkd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=36 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the reference current
+XMBD pref pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=47 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reference diode, 47 units, long for output resistance
+XMB0 vn pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=30 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; base current, 30 units, sets the longest delay
+XMB4m br4 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 16 units
+XMB4s vn trim4 br4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
+XMB3m br3 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 8 units
+XMB3s vn trim3 br3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
+XMB2m br2 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 4 units
+XMB2s vn trim2 br2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
+XMB1m br1 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 2 units
+XMB1s vn trim1 br1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
+XMB0m br0 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 1 unit
+XMB0s vn trim0 br0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
+XMBHm brh_x pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; half unit, upper of a stacked pair
+XMBHt brh pref brh_x vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; half unit, lower of a stacked pair
+XMBHs vn half brh vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; branch switch, off when half is set
+XMND vn vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; summing diode, a short device keeps vn low
+XMNP vp vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; copies the sum to the PMOS side
+XMPD vp vp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; PMOS diode, twice the NMOS width for equal current
+XCN vn vss cap_cmim w=8u l=8u ; holds vn still while the line switches
+XCP vdd vp cap_cmim w=8u l=8u ; holds vp still while the line switches
+
+* Divide by two
+Xidckn divckb cmpgated vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local clock complement, minimum size
+Xidckp divckb cmpgated vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; local clock complement, minimum size
+Xdivtmn divqb divckb div_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master input gate
+Xdivtmp divqb cmpgated div_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master input gate
+Xdivimn div_mb div_m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master latch
+Xdivimp div_mb div_m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master latch
+Xdivkmn div_mk div_mb vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdivkmp div_mk div_mb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdivtkn div_mk cmpgated div_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master keeper gate
+Xdivtkp div_mk divckb div_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master keeper gate
+Xdivtsn div_mb cmpgated divqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave input gate
+Xdivtsp div_mb divckb divqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave input gate
+Xdivisn div divqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slave latch, drives two gate loads
+Xdivisp div divqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave latch, drives two gate loads
+Xdivksn div_sk div vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdivksp div_sk div vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdivtln div_sk divckb divqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave keeper gate
+Xdivtlp div_sk cmpgated divqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave keeper gate
+
+* Calibration muxes
+Xml0na ml_0 div ml0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml0nb ml0_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml0pa ml_0 div vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml0pb ml_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml1na ml_1 ck0 ml1_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xml1nb ml1_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xml1pa ml_1 ck0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xml1pb ml_1 calp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xmlona lineraw ml_0 mlo_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmlonb mlo_x ml_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmlopa lineraw ml_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmlopb lineraw ml_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmr0na mr_0 div mr0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr0nb mr0_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr0pa mr_0 div vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr0pb mr_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr1na mr_1 ck180 mr1_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xmr1nb mr1_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xmr1pa mr_1 ck180 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xmr1pb mr_1 calp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
+Xmrona refraw mr_0 mro_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmronb mro_x mr_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmropa refraw mr_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmropb refraw mr_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xilin1n linein_b lineraw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, the same on both mux outputs
+Xilin1p linein_b lineraw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, the same on both mux outputs
+Xilin2n linein linein_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, the same on both mux outputs
+Xilin2p linein linein_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, the same on both mux outputs
+Xiref1n ref_b refraw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, the same on both mux outputs
+Xiref1p ref_b refraw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, the same on both mux outputs
+Xiref2n ref ref_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the XOR and detector like the line output
+Xiref2p ref ref_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the XOR and detector like the line output
+Xmd90na dummy90 ck90 md90_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd90nb md90_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd90pa dummy90 ck90 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd90pb dummy90 calp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd270na dummy270 ck270 md270_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd270nb md270_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd270pa dummy270 ck270 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+Xmd270pb dummy270 calp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, matches the phase load
+
+* Starved delay line
+* Two starved stages follow each other directly, so every edge passes one NMOS-limited and one
+* PMOS-limited ramp, which keeps the rise and fall delays close without a separate trim.
+XLP1w lsp1 linein vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rail switch, drops little of the swing
+XLP1s line1 vp lsp1 vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; starve, 1.5 times the PMOS diode
+XLN1s line1 vn lsn1 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, 1.5 times the summing diode
+XLN1w lsn1 linein vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; rail switch, drops little of the swing
+XLP2w lsp2 line1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rail switch, drops little of the swing
+XLP2s line2 vp lsp2 vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; starve, 1.5 times the PMOS diode
+XLN2s line2 vn lsn2 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, 1.5 times the summing diode
+XLN2w lsn2 line1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; rail switch, drops little of the swing
+Xilb1n linebuf line2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; squares the slow edge, small input load
+Xilb1p linebuf line2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; squares the slow edge, small input load
+Xilb2n divd linebuf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the XOR and detector inputs
+Xilb2p divd linebuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the XOR and detector inputs
+
+* Output XOR
+Xixan refb ref vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement for the XNOR
+Xixap refb ref vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; complement for the XNOR
+Xixbn divdb divd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement for the XNOR
+Xixbp divdb divd vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; complement for the XNOR
+XXNa1 xnor ref xn1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
+XXNa2 xn1 divdb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
+XXNb1 xnor divd xn2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
+XXNb2 xn2 refb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
+XXPa1 xnor ref xp1 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXPa2 xp1 divd vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXPb1 xnor divdb xp2 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXPb2 xp2 refb vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+Xioutn out xnor vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the 20 fF next stage
+Xioutp out xnor vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; drives the 20 fF next stage
+
+* Phase detector
+Xipa1n pa1 divd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched buffer, same on both inputs
+Xipa1p pa1 divd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matched buffer, same on both inputs
+Xipa2n pa pa1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matched buffer, same on both inputs
+Xipa2p pa pa1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched buffer, same on both inputs
+Xipb1n pb1 ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched buffer, same on both inputs
+Xipb1p pb1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matched buffer, same on both inputs
+Xipb2n pb pb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matched buffer, same on both inputs
+Xipb2p pb pb1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched buffer, same on both inputs
+Xarbana arba pa arba_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbanb arba_x arbb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbapa arba pa vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbapb arba arbb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbbna arbb pb arbb_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbbnb arbb_x arba vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbbpa arbb pb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xarbbpb arbb arba vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; arbiter, symmetric NAND pair
+Xbothna both pa both_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; both inputs high, minimum size
+Xbothnb both_x pb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; both inputs high, minimum size
+Xbothpa both pa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; both inputs high, minimum size
+Xbothpb both pb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; both inputs high, minimum size
+Xic1n capc1 both vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; delay lets the arbiter settle
+Xic1p capc1 both vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; delay lets the arbiter settle
+Xic2n capckb capc1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; delay lets the arbiter settle
+Xic2p capckb capc1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; delay lets the arbiter settle
+Xic3n capck capckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; capture clock
+Xic3p capck capckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; capture clock
+Xcaptmn arbb capckb cap_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master input gate
+Xcaptmp arbb capck cap_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master input gate
+Xcapimn cap_mb cap_m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master latch
+Xcapimp cap_mb cap_m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master latch
+Xcapkmn cap_mk cap_mb vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xcapkmp cap_mk cap_mb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xcaptkn cap_mk capck cap_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master keeper gate
+Xcaptkp cap_mk capckb cap_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master keeper gate
+Xcaptsn cap_mb capck capqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave input gate
+Xcaptsp cap_mb capckb capqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave input gate
+Xcapisn pd capqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slave latch, drives two gate loads
+Xcapisp pd capqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; slave latch, drives two gate loads
+Xcapksn cap_sk pd vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xcapksp cap_sk pd vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xcaptln cap_sk capckb capqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave keeper gate
+Xcaptlp cap_sk capck capqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave keeper gate
+* The arbiter must see equal loads, so its other output drives an identical unused flip-flop.
+Xdumtmn arba capckb dum_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master input gate
+Xdumtmp arba capck dum_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master input gate
+Xdumimn dum_mb dum_m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master latch
+Xdumimp dum_mb dum_m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master latch
+Xdumkmn dum_mk dum_mb vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdumkmp dum_mk dum_mb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdumtkn dum_mk capck dum_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master keeper gate
+Xdumtkp dum_mk capckb dum_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master keeper gate
+Xdumtsn dum_mb capck dumqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave input gate
+Xdumtsp dum_mb capckb dumqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave input gate
+Xdumisn pddummy dumqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slave latch, drives two gate loads
+Xdumisp pddummy dumqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave latch, drives two gate loads
+Xdumksn dum_sk pddummy vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdumksp dum_sk pddummy vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
+Xdumtln dum_sk capckb dumqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave keeper gate
+Xdumtlp dum_sk capck dumqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave keeper gate
+
+* Wire loads
+Cwlinein linein vss 3f
+Cwref ref vss 3f
+Cwdivd divd vss 3f
+Cwdiv div vss 2f
+Cwcalp calp vss 4f
+Cwcalb calb vss 4f
+Cwvp vp vss 3f
+Cwvn vn vss 3f
+Cwout out vss 2f
+Cwpd pd vss 2f
+.ends ontime
