@@ -52,6 +52,6 @@ let gain_db = db(ac1.gain)
 echo comparator_gain_db = $&gain_db
 echo input_noise_uv = $&vn_uv
 echo jitter_ps = $&jitter
-echo "jitter_ps is an estimate: .noise of the DAC output, ramp sink and comparator at the crossing, divided by the nominal 0.8 mV/ps slope; ngspice has no periodic noise analysis"
+echo "The jitter figure is an estimate from .noise of the DAC output, ramp sink and comparator at the crossing, divided by the nominal 0.8 mV/ps slope; ngspice has no periodic noise analysis"
 .endc
 .end

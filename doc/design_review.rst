@@ -82,7 +82,7 @@ First review
      - serious
      - Agreement inside the pi run, a walk up through all codes and down across the four
        boundaries at 3 cycles a code, a loop that settles in 400 ns, the pi run timed first.
-     - the benchmark record in ``doc/benchmarks.md``
+     - the benchmark record (pi at tt, 43 min for 504 ns)
    * - M1
      - After a forward step RAMP sinks for 750 ps down to 0.40 V, pulling the steering pair
        into triode.

@@ -14,13 +14,35 @@ Cuari is a 7-bit, 1.0 GHz phase interpolator for the receive lanes of a SerDes, 
                                                                                      +---- sar_cal <------+
 ```
 
-The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `doc/design_notes.md`, and the review of the plan in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `doc/design_notes.md`, the review of the plan in `doc/design_review.rst`, and the cost of each bench in `doc/benchmarks.md`.
 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/cuari.toml` of the first-cut schematic, with its benches at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 100 C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Ramp swing, 8 mismatch samples a corner | 170 to 230 mV | 194.97 to 203.24 mV | 191.01 to 199.13 mV | 201.94 to 210.69 mV | ramp | met |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | 171.2 ns | 302.2 ns | 182.2 ns | ramp | met |
+| Tracking-loop phase margin | ≥ 55° | 70.0° | 72.9° | 65.4° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.42 ps | 0.37 ps | 0.52 ps | noise | within the stretch limit |
+| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 52.2% | 68.2% | 33.1% | ontime | missed at ss_cold and ff_hot |
+| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 49.2% | no value | 33.0% | ontime | missed at ss_cold and ff_hot |
+| DNL at the 16 codes, duty, power, function | see `signoff/cuari.limits.toml` | no value | no value | no value | pi | OUT does not run at 1 GHz |
+| Function, 128-code walk | 0 bad steps | no value | | | walk | OUT does not run at 1 GHz |
+
+Block figures from the same run (ramp bench, nominal sample):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t1, cksel rising to RAMP at 0.952·VREF | 147.1 ps | 171.8 ps | 138.7 ps |
+| comparator delay at the threshold | 239.6 ps | 313.3 ps | 185.7 ps |
+| RAMP reset to within 1 mV | 204.4 ps | 278.0 ps | 168.6 ps |
+| core current from VDD | 1212 µA | 1108 µA | 1316 µA |
+| core current from VREF | 466 µA | 471 µA | 459 µA |
+| calibration time, ontime bench | 30.4 cycles | 30.4 cycles | 30.4 cycles |
 
 ## Using it
 

@@ -79,3 +79,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Output delay of d_cosim.** Its default output delay is 1 ns, which added 1 ns to done. The wrapper sets delay=10p.
 
 **Run time of the whole circuit.** The first whole-circuit run at tt, with 833 MOS devices under gear integration and reltol=1e-4, did not finish 504 ns of simulated time within 90 minutes. A comparison on the ramp bench at tt gave the same swing within 0.1% (203.14 mV against 202.95 mV) and the same comparator delay within 0.1 ps with trapezoidal integration at reltol=1e-3, in 8 minutes instead of 18, so every bench now runs with those settings.
+
+## Whole circuit
+
+**OUT slower than the input clock.** In the first whole-circuit runs OUT rose every 1.1 to 2.2 ns after calibration instead of every 1 ns (about 1.5 ns at tt and 2 ns at ss_cold), at every code, while each block worked in its own bench. The suspected cause is the loop through the comparator: the phase multiplexer holds cksel low and keeps its first-edge gate closed until cmpout falls, and cmpout falls only once RAMP has been reset and the comparator has recovered. With t1 near 150 ps, a comparator delay near 250 ps and a recovery of up to 480 ps at tt, the next ramp cannot start at the next phase edge. The ramp bench, whose cksel does not wait for cmpout to fall, ran at every cycle. A first try at a fix, which ended the gated pulse and the hold of cksel with the fixed-width clear pulse of the phase flip-flops instead of the fall of cmpout, stopped cksel in the clock bench at tt and was not kept. The comparator's recovery must shrink in any case.
