@@ -28,10 +28,10 @@ All figures come from one `signoff run signoff/cuari.toml` of the first-cut sche
 | Start-up, supply to slope within 1% | ≤ 1000 ns | 171.2 ns | 302.2 ns | 182.2 ns | ramp | met |
 | Tracking-loop phase margin | ≥ 55° | 70.0° | 72.9° | 65.4° | loop | met |
 | Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.42 ps | 0.37 ps | 0.52 ps | noise | within the stretch limit |
-| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 52.2% | 68.2% | 33.1% | ontime | missed at ss_cold and ff_hot |
+| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 52.2% | no value (edges lost) | 33.1% | ontime | missed at ss_cold and ff_hot |
 | Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 49.2% | no value | 33.0% | ontime | missed at ss_cold and ff_hot |
 | DNL at the 16 codes, duty, power, function | see `signoff/cuari.limits.toml` | no value | no value | no value | pi | OUT does not run at 1 GHz |
-| Function, 128-code walk | 0 bad steps | no value | | | walk | OUT does not run at 1 GHz |
+| Function, 128-code walk | 0 bad steps | no value (stops at code 92) | | | walk | OUT does not run at 1 GHz |
 
 Block figures from the same run (ramp bench, nominal sample):
 
