@@ -29,13 +29,13 @@ The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF 
 
 Four identical flip-flops, each clocked by its own phase with its quadrant's select bit as data, start the ramp, and the comparator's edge clears them, which ends the ramp and starts the reset. Because a flip-flop only responds to its phase's rising edge, a change of quadrant can never give the ramp a runt or an extra start, whichever way the code steps and however late the new select arrives while a phase is high. Only the first comparator edge after the ramp starts passes to the rest of the circuit (cmpgated).
 
-The code register takes CODE on cmpgated, which comes about 150 ps before the OUT edge of the same cycle, and the new code applies to the next ramp. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 2; the whole-circuit benches assume this latency of one edge.
+The code register takes CODE on cmpgated, which comes before the OUT edge of the same cycle, and the new code applies to the next ramp. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 2; the whole-circuit benches assume this latency of one edge.
 
 ### Duty cycle
 
 cmpgated clocks a divide-by-2 (DIV). A delay line of two current-starved stages delays DIV by Td, and OUT = DIV xor DIVD is high for Td after each comparator edge, so Td = T/2 gives a 50% duty cycle. The starve current is set by five binary-weighted branches and a half-step branch, and comes from a peaking current source run past its peak, whose slight fall with supply cancels the line's own speed-up, so the calibrated Td holds when the supply moves.
 
-After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck0, and an arbiter of cross-coupled NANDs behind matched buffers decides whether the delayed ck0 or ck180 rose first. The logic tries the five trim bits from the top, one lclk cycle each, then turns on the half step, drops `cal` and raises DONE, 30 input cycles after reset release at tt. OUT carries extra edges during calibration and is a clock only once DONE is high.
+After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck0, and an arbiter of cross-coupled NANDs behind matched buffers decides whether the delayed ck0 or ck180 rose first. The logic tries the five trim bits from the top, one lclk cycle each, then turns on the half step, drops `cal` and raises DONE, 30.4 input cycles after reset release (ontime bench of the run below, every corner). OUT carries extra edges during calibration and is a clock only once DONE is high.
 
 ## Blocks
 
@@ -82,7 +82,7 @@ Block figures from the same run (ramp bench, nominal sample):
 ## Known limitations
 
 - In the whole circuit OUT rises every 1.1 to 2.2 ns after calibration instead of every 1 ns, at every corner, so the DNL, duty, power and function rows have no value yet. Each block works in its own bench at tt. The suspected cause is that the phase multiplexer holds cksel low and keeps its gate closed until cmpout falls, which waits for the comparator's slow recovery.
-- The comparator takes 240 to 250 ps at tt and 313 ps at ss_cold, against the 120 ps that the plan assumed at ss_cold, and recovers slowly after each ramp (up to 480 ps at tt for code 0). Its delay moves 2.6 ps across the window at ss_cold against a budget of 1.2 ps.
-- The high time of OUT alternates by about ±55 ps between cycles that start on a rising and on a falling edge of DIV, from the two paths of the XNOR. The 16-cycle average is calibrated, but a balanced XOR is still to come.
-- The core draws about 1.2 mA and the multiplexer about 0.4 mA from VDD at tt, against 0.6 mA and 0.15 mA in the power budget.
-- The phase multiplexer loses edges at ss_cold and stops at ff_hot in its block bench.
+- The comparator takes 239.6 ps at tt and 313.3 ps at ss_cold (ramp bench of the run below), against the 120 ps that the plan assumed at ss_cold. In its block bench (`signoff sim ... comp`, not part of CI) it recovers slowly after each ramp, 481 ps at tt for the top tap, and its delay moves 2.61 ps across the window at ss_cold against a budget of 1.2 ps.
+- In the ontime block bench at tt (`signoff sim ... ontime`) the high time of OUT alternates by about ±55 ps between cycles that start on a rising and on a falling edge of DIV, from the two paths of the XNOR. The 16-cycle average is calibrated, but a balanced XOR is still to come.
+- The core draws 1212 µA from VDD at tt (ramp bench of the run below) and the multiplexer 391 µA (`signoff sim ... clock` at tt, not part of CI), against 0.6 mA and 0.15 mA in the power budget.
+- The phase multiplexer loses edges at ss_cold and stops at ff_hot in its block bench (`signoff sim ... clock`, not part of CI).

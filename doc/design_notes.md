@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the typical corner unless the entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs of the block's own bench (`signoff sim signoff/cuari.toml BENCH --corner tt`, or the same deck by hand) at the typical corner unless the entry says otherwise; they were taken on the way and are not reproduced by CI.
 
 ## DAC
 
