@@ -27,7 +27,7 @@ XNa y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
 XNb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down
 .ends track_nor2
 
-.subckt track_bias sense sc vfb nbias ncasc ncomp vdd vss
+.subckt track_bias sense sc vfb nbias ncasc ncomp idelay vdd vss
 * The opamp senses the switched node through its own port, which lets the loop be broken there.
 
 * Filter on the switched node
@@ -87,9 +87,14 @@ XMc1 ncasc pgf v1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XRc1 vdd v1 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XMcc ncasc ncasc vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets about 0.75 V, sink drain near 0.25 V
 Cwk ncasc vss 5f
+
+* Copy for the on-time delay line, 12 uA sourced into its summing diode
+XMd1 idelay pgf w1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ copy unit, the line's delay follows the period
+XRd1 vdd w1 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
+Cwd idelay vss 10f
 .ends track_bias
 
-.subckt track ck0 ck90 ck180 ck270 vfb vref nbias ncasc ncomp lclk vdd vss
+.subckt track ck0 ck90 ck180 ck270 vfb vref nbias ncasc ncomp idelay lclk vdd vss
 
 * Dividers
 * Every phase drives one identical divider input; only the ck0 divider is used.
@@ -146,5 +151,5 @@ Cwt top vss 16f
 XCt top vss cap_cmim w=14u l=14u $ ratio trim, about 300 fF, estimated for a swing near 200 mV at tt
 
 * Reference current and bias mirrors
-Xbias sc sc vfb nbias ncasc ncomp vdd vss track_bias
+Xbias sc sc vfb nbias ncasc ncomp idelay vdd vss track_bias
 .ends track
