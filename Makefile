@@ -19,8 +19,12 @@ cosim:
 	test -f $(BUILD)/cosim/sar_cal_cosim.so
 
 # Benches, one corner
-pi walk ramp loop noise clock ontime comp: cosim
+pi walk ramp loop noise ontime: cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Block benches for design work, outside sign-off
+clock comp:
+	$(SIGNOFF) sim bench/blocks.toml $@ --corner $(CORNER) --samples 0
 
 sim: pi
 

@@ -1,4 +1,4 @@
-* Comparator delay across the comparison window
+* Comparator delay, pulse and recovery across the comparison window
 
 .include ../spice/comp.spice
 
@@ -11,62 +11,77 @@ ibias biassupply ncomp dc 24u
 xbias ncomp ncomp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cbias ncomp 0 10f
 
-* Ramp: held at 1.0 V, then 0.8 mV/ps down to 0.55 V and back, every 2 ns
-vramp ramps 0 pwl(0 1.0 1n 1.0 1.5625n 0.55 1.9n 0.55 1.95n 1.0 3n 1.0 3.5625n 0.55 3.9n 0.55 3.95n 1.0 5n 1.0 5.5625n 0.55 5.9n 0.55 5.95n 1.0 7n 1.0)
-rramp ramps ramp 50
-cramp ramp 0 300f
+* CIN as the ramp delivers it, one cycle a nanosecond: from 1.0 V at 0.8 mV/ps until 300 ps
+* after the crossing, held for 100 ps while the turn changes, then precharged back to 1.0 V
+* in 50 ps. Three cycles at the top tap, then three at the bottom tap.
+vcin cins 0 pwl(0 1.0
++ 1n 1.0 1.36n 0.712 1.46n 0.712 1.51n 1.0
++ 2n 1.0 2.36n 0.712 2.46n 0.712 2.51n 1.0
++ 3n 1.0 3.36n 0.712 3.46n 0.712 3.51n 1.0
++ 4n 1.0 4.6n 0.52 4.7n 0.52 4.75n 1.0
++ 5n 1.0 5.6n 0.52 5.7n 0.52 5.75n 1.0
++ 6n 1.0 6.6n 0.52 6.7n 0.52 6.75n 1.0
++ 7n 1.0)
+rcin cins cin 200
+ccin cin 0 20f
 
-* Threshold at the top, middle and bottom taps behind the string's output resistance
-vdacs vdacs 0 pwl(0 0.952 2.5n 0.952 2.6n 0.855 4.5n 0.855 4.6n 0.758)
-rdac vdacs vdac 1.5k
+* Threshold at the top tap for two cycles, then at the bottom tap, behind the string
+vdacs vdacs 0 pwl(0 0.952 3.8n 0.952 3.85n 0.758)
+rdac vdacs vdac 1k
 cdac vdac 0 20f
 
-xcomp ramp vdac ncomp cmpout vdd 0 comp
+xcomp cin vdac ncomp cmpout vdd 0 comp
 
 * Multiplexer gate input and wiring
 cload cmpout 0 10f
 
-.save v(ramp) v(vdac) v(cmpout) v(vdd) i(vvdd)
-.tran 10p 7.5n
+.save v(cin) v(vdac) v(cmpout) v(xcomp.x) v(xcomp.e3) v(vdd) i(vvdd)
+.tran 10p 7n 0 10p
 
 .control
 run
 let half = 0.5*v(vdd)[0]
 
-* Each delay runs from the crossing at the comparator's own inputs to cmpout at half supply
-meas tran cross_top when v(ramp)=v(vdac) fall=1 td=1n
-meas tran out_top when v(cmpout)=$&half rise=1 td=1n
-meas tran cross_mid when v(ramp)=v(vdac) fall=1 td=3n
-meas tran out_mid when v(cmpout)=$&half rise=1 td=3n
-meas tran cross_bottom when v(ramp)=v(vdac) fall=1 td=5n
+* Delay from the crossing at the comparator's own inputs to cmpout at half supply, second
+* cycle at each tap
+meas tran cross_top when v(cin)=v(vdac) fall=1 td=2n
+meas tran out_top when v(cmpout)=$&half rise=1 td=2n
+meas tran end_top when v(cmpout)=$&half fall=1 td=2n
+meas tran cross_bottom when v(cin)=v(vdac) fall=1 td=5n
 meas tran out_bottom when v(cmpout)=$&half rise=1 td=5n
+meas tran end_bottom when v(cmpout)=$&half fall=1 td=5n
 let delay_top = (out_top - cross_top)*1e12
-let delay_mid = (out_mid - cross_mid)*1e12
 let delay_bottom = (out_bottom - cross_bottom)*1e12
 let delay_change = delay_top - delay_bottom
+let width_top = (end_top - out_top)*1e12
+let width_bottom = (end_bottom - out_bottom)*1e12
 
-* Recovery: RAMP back above VDAC to cmpout at half supply, which the multiplexer needs before
-* the next crossing
-meas tran up_top when v(ramp)=v(vdac) rise=1 td=1.7n
-meas tran low_top when v(cmpout)=$&half fall=1 td=1.7n
-meas tran up_mid when v(ramp)=v(vdac) rise=1 td=3.7n
-meas tran low_mid when v(cmpout)=$&half fall=1 td=3.7n
-meas tran up_bottom when v(ramp)=v(vdac) rise=1 td=5.7n
-meas tran low_bottom when v(cmpout)=$&half fall=1 td=5.7n
-let recovery_top = (low_top - up_top)*1e12
-let recovery_mid = (low_mid - up_mid)*1e12
-let recovery_bottom = (low_bottom - up_bottom)*1e12
+* Recovery: CIN back within 10 mV of VREF to the delayed stage low, after which the next
+* crossing makes a full pulse. The margin runs to the next crossing, which comes 550 ps after
+* CIN is back at the top tap and 310 ps after at the bottom tap.
+meas tran back_top when v(cin)=0.99 rise=1 td=2n
+meas tran armed_top when v(xcomp.e3)=$&half fall=1 td=$&back_top
+meas tran next_top when v(cin)=v(vdac) fall=1 td=3n
+meas tran back_bottom when v(cin)=0.99 rise=1 td=5n
+meas tran armed_bottom when v(xcomp.e3)=$&half fall=1 td=$&back_bottom
+let recovery_top = (armed_top - back_top)*1e12
+let recovery_bottom = (armed_bottom - back_bottom)*1e12
+meas tran next_bottom when v(cin)=v(vdac) fall=1 td=6n
+let margin_top = (next_top - armed_top)*1e12
+let margin_bottom = (next_bottom - armed_bottom)*1e12
 
 meas tran ivdd avg i(vvdd) from=1n to=7n
 let current = -ivdd*1e6
 
 echo delay_top_ps = $&delay_top
-echo delay_mid_ps = $&delay_mid
 echo delay_bottom_ps = $&delay_bottom
 echo delay_change_ps = $&delay_change
+echo width_top_ps = $&width_top
+echo width_bottom_ps = $&width_bottom
 echo recovery_top_ps = $&recovery_top
-echo recovery_mid_ps = $&recovery_mid
 echo recovery_bottom_ps = $&recovery_bottom
+echo margin_top_ps = $&margin_top
+echo margin_bottom_ps = $&margin_bottom
 echo current_ua = $&current
 .endc
 .end

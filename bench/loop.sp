@@ -4,9 +4,10 @@
 .include ../spice/track.spice
 
 vvdd vdd 0 {vdd}
-vvref vref 0 {vref}
+vvref vrefs 0 {vref}
+rvref vrefs vref 10
 
-* Feedback tap, 8 of 25 equal rppd units as in the DAC string
+* Feedback tap, 8 of 25 equal rppd units
 xrs1 vref fb24 0 rppd w=1u l=3u b=0
 xrs2 fb24 fb23 0 rppd w=1u l=3u b=0
 xrs3 fb23 fb22 0 rppd w=1u l=3u b=0
@@ -33,20 +34,48 @@ xrs23 fb3 fb2 0 rppd w=1u l=3u b=0
 xrs24 fb2 fb1 0 rppd w=1u l=3u b=0
 xrs25 fb1 0 0 rppd w=1u l=3u b=0
 
-* Averaged switched-capacitor branch
-* An ideal resistor of 1/(C_BIAS*f/8) stands in for the switched C_BIAS, the usual small-signal
-* model of a switched-capacitor resistor: 1.33 pF (four 300 fF units and their replica load)
-* at 125 MHz gives 6.0 kohm. It is used in this bench only.
-rsc sc 0 6.0k
+* Switched-capacitor branch at this corner
+* The real tracking block runs with its clocks, its switched node held at V_FB and its
+* regulated sources turned off, so the current of vhold is what C_BIAS (units, replica and
+* trim) draws when switched at f/8. The two sources reach inside the block on purpose; they
+* stand in for the loop, in this bench only.
+vck0 c0 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
+vck90 c90 0 pulse(0 {vdd} 1.25n 30p 30p 470p 1n)
+vck180 c180 0 pulse(0 {vdd} 1.5n 30p 30p 470p 1n)
+vck270 c270 0 pulse(0 {vdd} 1.75n 30p 30p 470p 1n)
+rck0 c0 ck0 100
+rck90 c90 ck90 100
+rck180 c180 ck180 100
+rck270 c270 ck270 100
+xtrack ck0 ck90 ck180 ck270 vfb vref tnbias tncasc tncomp tidelay lclk vdd 0 track
+vhold xtrack.sc vfbheld 0
+ehold vfbheld 0 vfb 0 1
+vsources xtrack.xbias.pg vdd 0
+xtsink1 tsink tnbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtsink2 tsink tnbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtsink3 tsink tnbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtsink4 tsink tnbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtsink5 tsink tnbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+vtsink tsink 0 0.25
+xttail ttail tncomp 0 0 sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xttail2 ttail tncomp 0 0 sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+vttail ttail 0 0.3
+xtdelay tidelay tidelay 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+clclk lclk 0 10f
+
+* Averaged loop
+* rsc stands in for the switched C_BIAS, the usual small-signal model of a switched-capacitor
+* resistor, in this bench only. Its value is set from the run above before the AC analysis.
+rsc sc 0 6k
 
 * Loop break at the opamp input: the inductor closes the loop at DC only, the capacitor injects
 lbreak sc sense 1T
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
-xbias sense sc vfb nbias ncasc ncomp vdd 0 track_bias
+xbias sense sc vfb nbias ncasc ncomp idelay vdd 0 track_bias
 
-* Ramp sink and comparator tail as loads on the bias lines
+* Ramp sink, comparator tail and delay-line diode as loads on the bias lines
 xsink1 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xsink2 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xsink3 sink nbias 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -57,11 +86,25 @@ xtail tail ncomp 0 0 sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32
 xtail2 tail ncomp 0 0 sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xdecouple ncomp 0 cap_cmim w=8u l=8u
 vtail tail 0 0.3
-
-.ac dec 40 1k 1g
+xdelay idelay idelay 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-run
+* The inductor and capacitor of the loop break are set aside during the transient
+alter lbreak = 1e-12
+alter cinject = 1e-15
+tran 10p 40n 0 50p
+meas tran vsc avg v(vfb) from=24n to=40n
+meas tran isc avg i(vhold) from=24n to=40n
+meas tran isc_early avg i(vhold) from=16n to=24n
+let ravg = -vsc/isc
+let ravg_kohm = ravg/1e3
+let drift = abs(isc/isc_early - 1)*100
+echo sc_resistance_kohm = $&ravg_kohm
+echo sc_current_drift_pct = $&drift
+alter rsc = $&ravg
+alter lbreak = 1e12
+alter cinject = 1
+ac dec 40 1k 1g
 let loopgain = -v(sc)/v(sense)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)

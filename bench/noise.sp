@@ -10,48 +10,74 @@ vvdd vdd 0 {vdd}
 vvrefs vrefs 0 {vref}
 rvref vrefs vref 10
 
-* DAC at code 16, mid-window; its vfb tap biases the tracking loop
+* DAC at code 31, whose ramp runs longest before it crosses; its vfb tap biases the loop
 vd4 dac4 0 {vdd}
-vd3 dac3 0 0
-vd2 dac2 0 0
-vd1 dac1 0 0
-vd0 dac0 0 0
+vd3 dac3 0 {vdd}
+vd2 dac2 0 {vdd}
+vd1 dac1 0 {vdd}
+vd0 dac0 0 {vdd}
 xdac vref dac4 dac3 dac2 dac1 dac0 vdac vfb vdd 0 dac
 
-* Bias with the switched C_BIAS replaced by a 6 kohm rppd of the same average conductance.
-* Its noise and the opamp's reach the sink through the 5 MHz mirror filter and are negligible
-* at the frequencies counted below.
-xbias sc sc vfb nbias ncasc ncomp vdd 0 track_bias
-xrsc sc 0 0 rppd w=1u l=23u b=0
+* Bias with the switched C_BIAS replaced by an rppd of about its average conductance (near
+* 4.1 kohm, from the loop bench). Its noise and the opamp's reach the sink through the 5 MHz
+* mirror filter and are negligible at the frequencies counted below.
+xbias sc sc vfb nbias ncasc ncomp idelay vdd 0 track_bias
+xrsc sc 0 0 rppd w=1u l=15.5u b=0
+xdelay idelay idelay 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Ramp frozen at the crossing: sink steered onto RAMP, reset off. The inductor holds RAMP at
-* the threshold for the operating point and is open for noise, so the sink current noise
-* integrates on C_RAMP as it does during a real ramp.
-xramp vdd nbias ncasc vref ramp vdd 0 ramp
+* Capacitor A frozen at the crossing: sink steered onto it, its reset off, CIN on it. The
+* inductor holds CIN at the threshold for the operating point and is open for noise, so the
+* sink current noise integrates on the capacitor as it does during a real ramp.
+xramp vdd 0 vdd nbias ncasc vref cin vdd 0 ramp
 ehold hold 0 vdac 0 1
-lhold hold ramp 1T
+lhold hold cin 1T
 
 * Noise is referred to a zero-volt source in the comparator's threshold input
 vprobe vdac vdacin dc 0 ac 1
-xcomp ramp vdacin ncomp cmpout vdd 0 comp
+xcomp cin vdacin ncomp cmpout vdd 0 comp
 ccmp cmpout 0 8f
 
+* Capacitance of the running node, from its impedance at 1 GHz
+iprobe 0 cin dc 0 ac 0
+
 .control
-* The ramp is reset every cycle, so only noise above about 1/(2 pi^2 T) adds up over the
-* T = 180 ps from ramp start to a mid-window crossing; 280 MHz is the lower limit.
-* Output noise is integrated and referred back through the gain at that limit, because the
-* comparator itself filters whatever lies beyond its bandwidth.
-ac lin 1 280meg 280meg
-let gain = mag(v(xcomp.x))
-noise v(xcomp.x) vprobe dec 20 280meg 100g
-setplot noise2
-let vn = onoise_total/ac1.gain
-let jitter = vn/0.8e9*1e12
+* Slope at this corner: the sink current that the inductor carries over the node's capacitance
+op
+let isink = abs(i(lhold))
+let span = v(vref) - v(vdac)
+alter @iprobe[acmag] = 1
+alter @vprobe[acmag] = 0
+ac lin 1 1g 1g
+let ctotal = 1/(2*pi*1e9*mag(v(cin)))
+let slope = op1.isink/ctotal
+let tramp = op1.span/slope
+let flow = 1/(2*pi*pi*tramp)
+set flowhz = "$&flow"
+alter @iprobe[acmag] = 0
+alter @vprobe[acmag] = 1
+
+* The ramp is reset every cycle, so only noise above about 1/(2 pi^2 T) adds up over the time
+* T from the ramp start to the crossing. Noise is taken at the preamplifier's differential
+* output, whose resistor loads keep it linear at the crossing while the latching pulse logic
+* behind it is not, and it is referred back through the gain at that limit, because the
+* preamplifier filters whatever lies beyond its bandwidth. The later stages' noise is divided
+* by the preamplifier's gain and is left out.
+ac lin 1 $flowhz $flowhz
+let gain = mag(v(xcomp.da) - v(xcomp.db))
+noise v(xcomp.da, xcomp.db) vprobe dec 20 $flowhz 100g
+let vn = onoise_total/ac2.gain
+let jitter = vn/ac1.slope*1e12
 let vn_uv = vn*1e6
-let gain_db = db(ac1.gain)
-echo comparator_gain_db = $&gain_db
+let slope_mv_ps = ac1.slope*1e-9
+let ctotal_ff = ac1.ctotal*1e15
+let flow_mhz = ac1.flow/1e6
+let gain_db = db(ac2.gain)
+echo preamplifier_gain_db = $&gain_db
+echo slope_mv_per_ps = $&slope_mv_ps
+echo node_capacitance_ff = $&ctotal_ff
+echo noise_floor_mhz = $&flow_mhz
 echo input_noise_uv = $&vn_uv
 echo jitter_ps = $&jitter
-echo "The jitter figure is an estimate from .noise of the DAC output, ramp sink and comparator at the crossing, divided by the nominal 0.8 mV/ps slope; ngspice has no periodic noise analysis"
+echo "The jitter figure is an estimate from .noise of the DAC output, ramp sink and comparator at the code-31 crossing, divided by the slope at this corner; ngspice has no periodic noise analysis"
 .endc
 .end

@@ -1,4 +1,6 @@
-* On-time generator with its calibration logic
+* On-time generator with its calibration logic, fed from the tracking loop
+.include ../spice/opamp.spice
+.include ../spice/track.spice
 .include ../spice/ontime.spice
 .include ../spice/sar_cal.spice
 
@@ -13,8 +15,38 @@ R1 drive pin 50
 .ends bench_driver
 
 * Supplies
-* The supply ramps up from zero, holds at vcal through calibration, and may then move to vmove.
-Vdd vdd 0 pwl(0 0 2n {vcal} {tmove} {vcal} {tmove+3n} {vmove})
+* The supply starts at vcal, holds through calibration, and may then move to vmove. Start-up
+* from zero is the ramp bench's case.
+Vdd vdd 0 pwl(0 {vcal} {tmove} {vcal} {tmove+3n} {vmove})
+Vref vrefs 0 {vref}
+Rref vrefs vref 10
+
+* Feedback tap, 8 of 25 equal rppd units as in the DAC string
+xrs1 vref fb24 0 rppd w=1u l=3u b=0
+xrs2 fb24 fb23 0 rppd w=1u l=3u b=0
+xrs3 fb23 fb22 0 rppd w=1u l=3u b=0
+xrs4 fb22 fb21 0 rppd w=1u l=3u b=0
+xrs5 fb21 fb20 0 rppd w=1u l=3u b=0
+xrs6 fb20 fb19 0 rppd w=1u l=3u b=0
+xrs7 fb19 fb18 0 rppd w=1u l=3u b=0
+xrs8 fb18 fb17 0 rppd w=1u l=3u b=0
+xrs9 fb17 fb16 0 rppd w=1u l=3u b=0
+xrs10 fb16 fb15 0 rppd w=1u l=3u b=0
+xrs11 fb15 fb14 0 rppd w=1u l=3u b=0
+xrs12 fb14 fb13 0 rppd w=1u l=3u b=0
+xrs13 fb13 fb12 0 rppd w=1u l=3u b=0
+xrs14 fb12 fb11 0 rppd w=1u l=3u b=0
+xrs15 fb11 fb10 0 rppd w=1u l=3u b=0
+xrs16 fb10 fb9 0 rppd w=1u l=3u b=0
+xrs17 fb9 vfb 0 rppd w=1u l=3u b=0
+xrs18 vfb fb7 0 rppd w=1u l=3u b=0
+xrs19 fb7 fb6 0 rppd w=1u l=3u b=0
+xrs20 fb6 fb5 0 rppd w=1u l=3u b=0
+xrs21 fb5 fb4 0 rppd w=1u l=3u b=0
+xrs22 fb4 fb3 0 rppd w=1u l=3u b=0
+xrs23 fb3 fb2 0 rppd w=1u l=3u b=0
+xrs24 fb2 fb1 0 rppd w=1u l=3u b=0
+xrs25 fb1 0 0 rppd w=1u l=3u b=0
 
 * Clocks and reset, inverted at the source because each driver inverts
 Vck0 s0 0 pulse({vtop} 0 1.2n 30p 30p 470p 1n)
@@ -22,29 +54,48 @@ Vck90 s90 0 pulse({vtop} 0 1.45n 30p 30p 470p 1n)
 Vck180 s180 0 pulse({vtop} 0 1.7n 30p 30p 470p 1n)
 Vck270 s270 0 pulse({vtop} 0 1.95n 30p 30p 470p 1n)
 Vcmp scmp 0 pulse({vtop} 0 1.5n 30p 30p 470p 1n)
-Vlclk slclk 0 pulse({vtop} 0 1.28n 30p 30p 1.97n 4n)
-Vrst srst 0 pwl(0 {vtop} 3n {vtop} 3.05n 0)
+Vrst srst 0 pwl(0 {vtop} 24n {vtop} 24.05n 0)
 xd0 s0 ck0 vdd 0 bench_driver
 xd90 s90 ck90 vdd 0 bench_driver
 xd180 s180 ck180 vdd 0 bench_driver
 xd270 s270 ck270 vdd 0 bench_driver
 xdcmp scmp cmpgated vdd 0 bench_driver
-xdlclk slclk lclk vdd 0 bench_driver
 xdrst srst rst_n vdd 0 bench_driver
 
+* Tracking loop and the core's loads on its outputs
+xtrack ck0 ck90 ck180 ck270 vfb vref nbias ncasc ncomp idelay_t lclk vdd 0 track
+Vid idelay_t idelay 0
+xsink1 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink2 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink3 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink4 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink5 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcasc vref ncasc sink 0 sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xcnbias nbias 0 cap_cmim w=14.1u l=14.1u
+xcncasc ncasc 0 cap_cmim w=14.1u l=14.1u
+xtail1 tail ncomp 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xtail2 tail ncomp 0 0 sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+Vtail tail 0 0.3
+xcncomp ncomp 0 cap_cmim w=8u l=8u
+Clclk lclk 0 10f
+
+* Loop filter and mirror start at their settled typical values
+.ic v(xtrack.sc)=0.32 v(xtrack.xbias.sensef)=0.32 v(xtrack.xbias.pg)={vcal-0.732} v(xtrack.xbias.pgf)={vcal-0.726}
+
 * Device under test
-xon cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal out pd vdd 0 ontime
+xon cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal idelay out pd vdd 0 ontime
 xcal lclk rst_n pd trim4 trim3 trim2 trim1 trim0 half cal done vdd 0 sar_cal
 Cout out 0 20f
 
 .control
-save v(out) v(done) v(rst_n) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xon.linein) v(xon.divd)
+save v(out) v(done) v(rst_n) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xon.linein) v(xon.divd) i(Vid)
 let failed = 0
 let vsup = 0
 let run = 1
 
-* Run 1 calibrates at the corner supply and the later runs at 1.20 V and 1.08 V. Each moves to
-* 1.32 V at 53 ns, after the first duty window, and is measured again 10 ns after the move.
+* Run 1 calibrates at the corner supply and the later runs at 1.20 V and 1.08 V. Reset is released
+* at 24 ns, once the tracking loop has taken up the corner. Each run moves to 1.32 V at 76 ns,
+* after the first duty window, and is measured again 10 ns after the move.
 foreach start corner 1.20 1.08
   if run gt 1
     if vsup eq $start
@@ -53,10 +104,10 @@ foreach start corner 1.20 1.08
     end
     alterparam vcal = $start
   end
-  alterparam tmove = 53n
+  alterparam tmove = 76n
   alterparam vmove = 1.32
   reset
-  tran 10p 84n
+  tran 10p 108n 0 10p
   if run eq 1
     meas tran vsup find v(vdd) at=30n
   end
@@ -67,11 +118,30 @@ foreach start corner 1.20 1.08
   let tdone = -1
   meas tran trel when v(rst_n)=$&vh rise=1
   meas tran tdone when v(done)=$&vh rise=1
-  if trel lt 0 or tdone lt 0 or tdone gt 38n
+  if trel lt 0 or tdone lt 0 or tdone gt 62n
     echo error: calibration at $start did not finish before the supply move
     let failed = 1
     let run = run + 1
     continue
+  end
+
+  * Tracked current: before the release, and over the calibration against it
+  let ibefore = 0
+  let iduring = 0
+  meas tran ibefore avg i(Vid) from=16n to=24n
+  meas tran iduring avg i(Vid) from=$&trel to=$&tdone
+  let drift = 100*(iduring - ibefore)/ibefore
+  if run eq 1
+    let idelay_ua = ibefore/1u
+    echo idelay_ua = "$&idelay_ua"
+    echo idelay_drift_pct = "$&drift"
+  else
+    if abs(vcal - 1.2) lt 0.01
+      echo idelay_drift_120_pct = "$&drift"
+    end
+    if abs(vcal - 1.08) lt 0.01
+      echo idelay_drift_108_pct = "$&drift"
+    end
   end
 
   if run eq 1
@@ -81,13 +151,18 @@ foreach start corner 1.20 1.08
     * Final code
     let code = 0
     let weight = 16
+    let tfinal = tdone + 1n
     foreach bit trim4 trim3 trim2 trim1 trim0
       let level = -1
-      meas tran level find v($bit) at=38n
+      meas tran level find v($bit) at=$&tfinal
       let code = code + weight*(level gt vh)
       let weight = weight/2
     end
     echo trim_code = "$&code"
+    let codes_below = code
+    let codes_above = 31 - code
+    echo trim_codes_below = "$&codes_below"
+    echo trim_codes_above = "$&codes_above"
 
     * Step from the last two trials, which are one code apart, on the line in cal mode
     let stepfail = 0
@@ -138,7 +213,7 @@ foreach start corner 1.20 1.08
         let tfrom = tdone + 2n
         let level = vh
       else
-        let tfrom = 66n
+        let tfrom = 89n
         let level = 0.66
       end
       let hi = 0

@@ -1,4 +1,5 @@
-# Whole circuit at the typical corner: every code upward through the wrap, then down across the four boundaries
+# Whole circuit at the typical corner: one code a cycle through all 128 codes and the wrap,
+# then each boundary reached by a jump of +32 and crossed downward by a step of -1
 
 source [file join [file dirname [info script]] .. scripts whole_circuit.tcl]
 
@@ -6,11 +7,9 @@ set sequence {}
 for {set code 0} {$code < 128} {incr code} {
     lappend sequence $code
 }
-lappend sequence 0 32 31 64 63 96 95 0 127
-set release 200e-9
-set result [whole::run $sequence 1 2 $release]
+lappend sequence 0 32 31 32 64 63 64 96 95 96 0 127
+set release 150e-9
+set result [whole::run $sequence 0 1 $release]
 
-set period $whole::period
-set settled [dict get $result settled]
-puts "bad_steps = [expr {[timing::bad_steps $settled $period] + [dict get $result missing] + [dict get $result extra]}]"
+puts "bad_steps = [whole::bad_steps $result]"
 whole::common_figures $result $release

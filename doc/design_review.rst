@@ -46,7 +46,7 @@ First review
        dropped or a runt started the ramp.
      - serious
      - Code taken on the cycle's comparator edge, a first-edge gate, a one-hot
-       make-before-break select (the select was later replaced, see S3).
+       make-before-break select (the select was later replaced, see F1).
      - ``walk`` (bad_steps) at tt; ``pi`` (bad_steps) at every corner
    * - R5
      - With t1 of 100 to 125 ps, code 31 fires at 492 to 517 ps against the reset at 500 ps.
@@ -120,8 +120,58 @@ First review
      - Settle to 0.1% within 400 ns.
      - ``ramp`` (settle_ns)
 
-Second review
--------------
+Faults found in the first circuit
+---------------------------------
+
+These were found while the first circuit was built and checked, not at a review of the plan.
+They are numbered F1 to F3 so that they cannot be taken for the plan's second review below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A forward quadrant step whose select lands after the old phase has fallen and while the
+       new one is still high gives a runt on cksel, which restarts a half-reset ramp and re-arms
+       the first-edge gate (slow and cold, code 31 to 32).
+     - serious
+     - Held. The ramp now starts only at a rising edge of the selected phase, through four
+       identical flip-flops clocked by their own phases with the select as data, and ends at
+       the comparator edge. A select change while a phase is high cannot reach cksel.
+     - ``clock`` (extra_edges, lost_edges, min_high_ps) at tt; ``walk`` and ``pi``
+       (bad_steps)
+   * - F2
+     - The part calibrates once and the supply then moves inside its range. A starve current
+       that does not follow VDD lets Td grow by up to 10%, a duty of about 55%.
+     - serious
+     - Held, and worse than stated: at a fixed starve current the line's delay falls about 9%
+       from 1.2 to 1.32 V, so a current that follows VDD would not help. The starve reference
+       is a peaking current source run past its peak, whose slope against supply cancels the
+       line's.
+     - rows ``duty_supply_up`` and ``duty_supply_span`` (``ontime`` bench)
+   * - F3
+     - With the plan's select timing a step back (quadrant q
+       to q-1) lands 600 to 650 ps after the old phase rises, since comparator, gate, register
+       and multiplexer take that long, so the earlier phase's next rise at 750 ps leaves
+       244 ps of reset and the edge is lost.
+     - serious
+     - The comparator edge ends the ramp, and the next rising edge of the selected phase
+       starts it, so the reset lasts from the comparator edge to that rise.
+     - ``clock`` (min_reset_ps) at tt; ``walk`` and ``pi`` (bad_steps)
+
+Second review: two capacitors and a pipelined code path
+--------------------------------------------------------
+
+The first circuit gave no output at 1 GHz, because its single ramp had to start, cross, fire the
+comparator, reset and let the comparator recover within one period. The plan was changed to two
+ramp capacitors that take turns and a code path that applies the quadrant at a fixed delay after
+each ramp start, and the change was reviewed in the same way, by hand calculation with the first
+circuit's measured delays.
 
 .. list-table::
    :header-rows: 1
@@ -133,30 +183,58 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - A forward quadrant step whose select lands after the old phase has fallen and while the
-       new one is still high gives a runt on cksel, which restarts a half-reset ramp and re-arms
-       the first-edge gate (slow and cold, code 31 to 32).
+     - Handing the comparator input (about 15 fF near 0.45 V) straight to the next capacitor
+       kicks it by about 23 mV; a small reset switch leaves 5 mV, so code 32 comes 6.5 ps
+       early and the 31/32 step reaches 1.28 LSB.
      - serious
-     - Held. The ramp now starts only at a rising edge of the selected phase, through four
-       identical flip-flops clocked by their own phases with the select as data, and ends at
-       the comparator edge. A select change while a phase is high cannot reach cksel.
-     - ``clock`` (extra_edges, lost_edges, min_high_ps) at tt; ``walk`` and ``pi``
-       (bad_steps)
+     - CIN is cut from the old capacitor at the edge, precharged to VREF by its own switch,
+       then connected break before make to the next capacitor while its reset still holds it.
+     - Built, not yet shown. ``ramp`` prints the next capacitor's level at its start after code 0 and after code 31 at every corner (-20.0 mV after code 31 at tt, open); ``pi`` (dnl_lsb) not yet
    * - S2
-     - The part calibrates once and the supply then moves inside its range. A starve current
-       that does not follow VDD lets Td grow by up to 10%, a duty of about 55%.
+     - A jump of -32 from a high tap at ss_cold fires the old edge late and hands over into
+       a running ramp, about 3 LSB early, with 77 to 197 ps of recovery against 250 ps.
      - serious
-     - Held, and worse than stated: at a fixed starve current the line's delay falls about 9%
-       from 1.2 to 1.32 V, so a current that follows VDD would not help. The starve reference
-       is a peaking current source run past its peak, whose slope against supply cancels the
-       line's.
-     - rows ``duty_supply_up`` and ``duty_supply_span`` (``ontime`` bench)
+     - Backward jumps of 32 are not required to be exact. The walk reaches each boundary by
+       +32 jumps and crosses it by -1 steps from tap 0. The comparator's output stage is
+       returned low actively after the edge.
+     - Built, not yet shown. ``ramp`` (comparator_delay_ps) and the comparator block bench; ``walk`` crosses each boundary by -1 steps from tap 0, no figure yet
    * - S3
-     - Found in design, not at review. With the plan's select timing a step back (quadrant q
-       to q-1) lands 600 to 650 ps after the old phase rises, since comparator, gate, register
-       and multiplexer take that long, so the earlier phase's next rise at 750 ps leaves
-       244 ps of reset and the edge is lost.
+     - A load that steps back a quadrant and lowers the tap (63 to 0) leaves OUT low for only
+       8 to 46 ps.
      - serious
-     - The comparator edge ends the ramp, and the next rising edge of the selected phase
-       starts it, so the reset lasts from the comparator edge to that rise.
-     - ``clock`` (min_reset_ps) at tt; ``walk`` and ``pi`` (bad_steps)
+     - Only steps of +-1 code a cycle and +32 forward are exact. Other changes may give one or
+       two wrong intervals, OUT keeps running and is right from the third cycle, and the
+       datasheet states the allowed changes.
+     - not yet (the code-load case is not built)
+   * - S4
+     - For a +-64 load the select window contains the opposite phase's edge at 500 ps, whose
+       start flip-flop can go metastable and start a runt ramp.
+     - serious
+     - The quadrant register moves at most one quadrant a cycle, so only the neighbouring
+       phases' flip-flops see a data change, at 250 and 750 ps.
+     - Built, not yet shown. The clock block bench applies a +64 load; its run stops after about seven ramps at tt, open
+   * - S5
+     - pi at ss_cold needs about 518 ns (43 minutes) and a 600 ns walk about 50 minutes, each
+       beyond the CI aim.
+     - serious
+     - pi and walk start the loop's filter and mirror nodes from fixed initial conditions,
+       the same at every corner, and show from the run that the loop has settled to 0.1%
+       before reset is released. The walk moves one code a cycle.
+     - ``pi`` and ``walk`` start the loop from typed initial conditions and fail unless the slope at release is within 0.1% of its final value (loop_error_at_release_pct); the benchmark record
+   * - N1
+     - Loop settling of 302 ns at ss_cold misses the track block's 300 ns budget.
+     - minor
+     - Kept as a target. The row is ``ramp.settle_ns`` (1000 ns), and pi no longer waits for
+       start-up from zero.
+     - ``ramp`` (settle_ns), no figure yet at tt (the two capacitors' slopes differ by about 2.3%)
+   * - N2
+     - The port table gave sar_cal only trim[4:0], so the half-step had nothing to act on.
+     - minor
+     - Ports are trim[4:0], half, cal and done; the first circuit already had the half-step.
+     - ``ontime`` (calibration with the half-step) and ``pi`` (duty_pct)
+   * - N3
+     - The divider's rise and fall delays and the XOR's two input paths alternate with the
+       capacitors, and the 8-cycle average hides them.
+     - minor
+     - The odd-even difference is measured at OUT, which covers every source.
+     - ``pi`` (alternation_ps) not yet; ``ramp`` prints the swing of each capacitor (186.6 and 190.9 mV at tt)

@@ -140,28 +140,80 @@ proc timing::first_edge_error {segments settled period} {
     return $worst
 }
 
-# Missing and extra output edges after time start. Each rising-edge interval should be one
-# period. A step of the code moves an edge by much less than half a period, so a gap of over
-# 1.5 periods hides lost edges and one under half a period holds an extra edge.
-proc timing::edge_faults {rises start period} {
+# Output intervals that end after time start, as a CDR clocked by OUT sees them. Each rising edge
+# carries the code in force at it, so the interval that ends at edge i should be one period
+# plus the commanded step. A gap over 1.5 periods hides lost edges and one under half a period
+# holds an extra edge; any other interval more than tolerance from its expected length, first
+# edges after a step included, is wrong (an edge from the wrong phase, a late DAC). Returns a
+# dict of missing, extra, wrong and the worst error of the judged intervals in LSB.
+proc timing::interval_faults {rises codes start period tolerance} {
+    timing::require {[llength $rises] == [llength $codes]} "one code is needed for every edge"
+    set lsb [expr {$period / 128.0}]
     set missing 0
     set extra 0
+    set wrong 0
+    set worst 0.0
+    set judged 0
     set previous ""
-    foreach rise $rises {
-        if {$rise < $start} {
-            continue
-        }
-        if {$previous ne ""} {
+    set previousCode ""
+    foreach rise $rises code $codes {
+        if {$rise >= $start && $previous ne ""} {
+            foreach value [list $previousCode $code] at [list $previous $rise] {
+                timing::require {[string is integer -strict $value] && $value >= 0 && $value < 128} "edge at $at has code '$value'"
+            }
             set gap [expr {$rise - $previous}]
             if {$gap < 0.5 * $period} {
+                # an extra edge is no reference for the next interval
                 incr extra
+                continue
             } elseif {$gap > 1.5 * $period} {
                 incr missing [expr {int(round($gap / $period)) - 1}]
+            } else {
+                set expected [expr {$period + [timing::code_step $previousCode $code] * $lsb}]
+                set error [expr {($gap - $expected) / $lsb}]
+                if {abs($error) > $tolerance} {
+                    incr wrong
+                }
+                if {abs($error) > abs($worst)} {
+                    set worst $error
+                }
+                incr judged
             }
         }
         set previous $rise
+        set previousCode $code
     }
-    return [list $missing $extra]
+    timing::require {$judged > 0} "no output interval after $start to judge"
+    return [dict create missing $missing extra $extra wrong $wrong worst $worst]
+}
+
+# Mean of the odd output intervals less the mean of the even ones, over intervals after time
+# start whose two edges run at one code. The two capacitors take turns, so this is twice the
+# difference between their cycles.
+proc timing::alternation {rises codes start} {
+    timing::require {[llength $rises] == [llength $codes]} "one code is needed for every edge"
+    set sum(0) 0.0
+    set sum(1) 0.0
+    set count(0) 0
+    set count(1) 0
+    set index 0
+    set previous ""
+    set previousCode ""
+    foreach rise $rises code $codes {
+        if {$rise < $start} {
+            continue
+        }
+        if {$previous ne "" && $code eq $previousCode} {
+            set parity [expr {$index % 2}]
+            set sum($parity) [expr {$sum($parity) + $rise - $previous}]
+            incr count($parity)
+        }
+        set previous $rise
+        set previousCode $code
+        incr index
+    }
+    timing::require {$count(0) > 0 && $count(1) > 0} "too few intervals at one code to compare odd and even"
+    return [expr {$sum(1) / $count(1) - $sum(0) / $count(0)}]
 }
 
 # Duty cycle in percent over the whole cycles that start at rising edges inside [from, to)

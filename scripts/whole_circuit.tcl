@@ -1,37 +1,31 @@
 # Whole-circuit runs of Cuari: deck, simulation and figures
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] timing.tcl]
+source [file join [file dirname [info script]] ramp.tcl]
 
 namespace eval whole {
     variable period 1e-9
-    # Power-up, bench edges and the CDR stand-in
-    variable supplyRise 5e-9
     variable cmlEdge 100e-12
-    variable codeLatency 1
-}
-
-proc whole::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "whole: $name is not set; run this bench through signoff"
+    variable maxStep 50e-12
+    # H takes CODE at comparator edge n, and ramp n + 2 runs at it
+    variable codeLatency 2
+    # Output intervals judged from done plus this many cycles, within this many LSB
+    variable judgeAfter 2
+    variable intervalTolerance 0.5
+    # Loop settled before release: slope on CIN between these levels, within 0.1%
+    variable settleHigh 0.945
+    variable settleLow 0.845
+    variable settleTolerance 0.001
+    # Loop filter and mirror nodes start from their settled tt values at every corner, so
+    # the run does not repeat the start-up that the ramp bench shows from zero.
+    variable loopStart {
+        xdut.xcore.xtrack.sc 0.32
+        xdut.xcore.xtrack.xbias.sensef 0.32
+        xdut.xcore.xtrack.xbias.pg {vdd-0.732}
+        xdut.xcore.xtrack.xbias.pgf {vdd-0.726}
     }
-    return $::env($name)
-}
-
-# A project file with $ROOT replaced, placed in the run folder
-proc whole::localize {root folder relative} {
-    set source [file join $root $relative]
-    if {![file readable $source]} {
-        error "whole: no file $relative"
-    }
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
-    set target [file join $folder [file tail $relative]]
-    set channel [open $target w]
-    puts -nonewline $channel [string map [list {$ROOT} $root {${ROOT}} $root] $text]
-    close $channel
-    return $target
 }
 
 # State file of the CDR stand-in, an XSPICE d_state machine. State s drives code
@@ -60,8 +54,8 @@ proc whole::write_states {path hold codes} {
 # Writes the deck and returns its path. CODE comes from a stand-in for a CDR clocked by OUT.
 proc whole::deck {folder header netlist includes release stop powerFrom powerTo} {
     variable period
-    variable supplyRise
     variable cmlEdge
+    variable maxStep
     set half [expr {$period / 2.0}]
     set quarter [expr {$period / 4.0}]
     set width [expr {$half - $cmlEdge}]
@@ -74,9 +68,20 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     }
 
     lappend lines "" "* supplies, VREF behind its 10 ohm source"
-    lappend lines "Vvdd vdd 0 pwl(0 0 $supplyRise {vdd})"
-    lappend lines "Vvref vref_source 0 pwl(0 0 $supplyRise {vref})"
+    lappend lines "Vvdd vdd 0 {vdd}"
+    lappend lines "Vvref vref_source 0 {vref}"
     lappend lines "Rvref vref_source vref 10"
+    variable loopStart
+    if {[llength $loopStart]} {
+        set conditions {}
+        dict for {node value} $loopStart {
+            if {![string is double -strict $value]} {
+                set value "{$value}"
+            }
+            lappend conditions "v($node)=$value"
+        }
+        lappend lines ".ic [join $conditions { }]"
+    }
 
     lappend lines "" "* bench CML, 0.3 V p-p a side about VDD - 0.3 V, 50 ohm, 60 ps 20-80% edges"
     foreach {name start low high} [list \
@@ -108,8 +113,9 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     lappend lines "Cout out 0 20f"
 
     set saved "v(ckip) v(ckin) v(out) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
+    append saved " v(xdut.start_a) v(xdut.start_b) v(xdut.xcore.cin)"
     lappend lines "" ".save $saved i(vvdd) i(vvref)"
-    lappend lines ".tran 10p $stop"
+    lappend lines ".tran 10p $stop 0 $maxStep"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "meas tran idd avg i(vvdd) from=$powerFrom to=$powerTo"
@@ -125,33 +131,6 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     puts $channel [join $lines "\n"]
     close $channel
     return $path
-}
-
-# Runs ngspice on the deck and returns its log; any error stops the bench
-proc whole::simulate {folder deck} {
-    set log [file join $folder whole.log]
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "whole: ngspice failed ($message); see $log"
-    }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?n)^\s*Error\M.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
-        if {[regexp $pattern $text line]} {
-            error "whole: ngspice reported '[string trim $line]'; see $log"
-        }
-    }
-    return [list $text $seconds]
-}
-
-# Value of a meas line in the log; a failed or absent measure stops the bench
-proc whole::measure {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "whole: the measure $name gave no value"
-    }
-    return $value
 }
 
 # Codes sampled from the CODE pins, one for each output edge. The register takes CODE on the
@@ -200,16 +179,25 @@ proc whole::edges {wave vdd} {
     return [dict create references $references rises $rises falls $falls done [lindex $doneAt 0]]
 }
 
-# Segments of settled codes after done, as timing::segments gives them
-proc whole::code_segments {wave edges vdd} {
-    set rises {}
-    foreach rise [dict get $edges rises] {
+# Rising edges after done, each with the code that it runs at. The codes are looked up over
+# every edge, because the first edges after done run at codes taken during calibration.
+proc whole::coded_rises {wave edges vdd} {
+    set all [dict get $edges rises]
+    set codes [whole::edge_codes $wave $all [expr {$vdd / 2.0}]]
+    set keptRises {}
+    set keptCodes {}
+    foreach rise $all code $codes {
         if {$rise > [dict get $edges done]} {
-            lappend rises $rise
+            lappend keptRises $rise
+            lappend keptCodes $code
         }
     }
-    set codes [whole::edge_codes $wave $rises [expr {$vdd / 2.0}]]
-    set delays [timing::delays $rises [dict get $edges references]]
+    return [list $keptRises $keptCodes]
+}
+
+# Segments of settled codes after done, as timing::segments gives them
+proc whole::code_segments {rises codes references} {
+    set delays [timing::delays $rises $references]
     set keptDelays {}
     set keptCodes {}
     foreach pair $delays {
@@ -223,14 +211,37 @@ proc whole::code_segments {wave edges vdd} {
     return [timing::segments $keptDelays $keptCodes]
 }
 
-# One whole-circuit run at the corner signoff gives. The codes are held for skip + average
-# output cycles each after done, and each code's settled delay averages the last average
+# Ramp starts: rising edges of either start
+proc whole::starts {wave vdd} {
+    set times [waveform::column $wave time]
+    set starts {}
+    foreach name {v(xdut.start_a) v(xdut.start_b)} {
+        lappend starts {*}[waveform::crossings $times [waveform::column $wave $name] [expr {$vdd / 2.0}] rise]
+    }
+    return [lsort -real $starts]
+}
+
+# Relative slope error of the tracking loop just before release, against the end of the run
+proc whole::loop_error {wave vdd release} {
+    variable period
+    variable settleHigh
+    variable settleLow
+    set cycles [ramp::slopes [waveform::column $wave time] [waveform::column $wave v(xdut.xcore.cin)] \
+        [whole::starts $wave $vdd] $settleHigh $settleLow $period]
+    return [ramp::error_before $cycles 8 $period $release]
+}
+
+# One whole-circuit run at the corner signoff gives. After done, every code of the sequence
+# is held for skip + average output cycles, and its settled delay averages the last average
 # edges. Returns the figures' raw material as a dict.
 proc whole::run {sequence skip average release} {
     variable period
+    variable judgeAfter
+    variable intervalTolerance
+    variable settleTolerance
     set root [pwd]
-    set folder [whole::environment SIGNOFF_DIR]
-    set vdd [whole::environment SIGNOFF_VDD]
+    set folder [deck::environment SIGNOFF_DIR]
+    set vdd [deck::environment SIGNOFF_VDD]
     set calibrationCycles 40
     set stop [expr {$release + ($calibrationCycles + [llength $sequence] * ($skip + $average) + 4) * $period}]
     set measureFrom [expr {$release + 64 * $period}]
@@ -239,37 +250,53 @@ proc whole::run {sequence skip average release} {
     whole::write_states [file join $folder code_stepper.txt] [expr {$skip + $average}] $sequence
     set includes {}
     foreach file {spice/core.spice spice/sar_cal.spice spice/cuari.spice} {
-        lappend includes [whole::localize $root $folder $file]
+        lappend includes [deck::localize $root $folder $file]
     }
-    set deck [whole::deck $folder [whole::environment SIGNOFF_HEADER] [whole::environment SIGNOFF_NETLIST] \
+    set deck [whole::deck $folder [deck::environment SIGNOFF_HEADER] [deck::environment SIGNOFF_NETLIST] \
         $includes $release $stop $measureFrom $measureTo]
 
     cd $folder
-    lassign [whole::simulate $folder $deck] log seconds
+    lassign [deck::simulate $folder $deck] log seconds
     cd $root
 
     set wave [waveform::read [file join $folder wave.txt]]
+    set loopError [whole::loop_error $wave $vdd $release]
+    if {$loopError > $settleTolerance} {
+        error "whole: the ramp slope at release is [format %.3f [expr {$loopError * 100}]]% off its final value, more than [expr {$settleTolerance * 100}]%"
+    }
     set edges [whole::edges $wave $vdd]
-    set segments [whole::code_segments $wave $edges $vdd]
+    lassign [whole::coded_rises $wave $edges $vdd] rises codes
+    set segments [whole::code_segments $rises $codes [dict get $edges references]]
     set settled [timing::settled $segments $skip $average $period]
     set measured [lmap entry $settled {lindex $entry 0}]
     if {$measured ne $sequence} {
         error "whole: the codes measured ($measured) are not the sequence ($sequence)"
     }
-    lassign [timing::edge_faults [dict get $edges rises] $measureFrom $period] missing extra
+    set judgeFrom [expr {[dict get $edges done] + $judgeAfter * $period}]
+    set intervals [timing::interval_faults $rises $codes $judgeFrom $period $intervalTolerance]
     return [dict create log $log seconds $seconds edges $edges segments $segments settled $settled \
-        stop $stop from $measureFrom to $measureTo missing $missing extra $extra]
+        rises $rises codes $codes judgeFrom $judgeFrom intervals $intervals loopError $loopError \
+        stop $stop from $measureFrom to $measureTo]
+}
+
+# Step faults of the settled delays plus missing, extra and wrong output intervals
+proc whole::bad_steps {result} {
+    variable period
+    set intervals [dict get $result intervals]
+    return [expr {[timing::bad_steps [dict get $result settled] $period] + [dict get $intervals missing] \
+        + [dict get $intervals extra] + [dict get $intervals wrong]}]
 }
 
 proc whole::common_figures {result release} {
     variable period
     set edges [dict get $result edges]
-    set segments [dict get $result segments]
-    set settled [dict get $result settled]
+    set intervals [dict get $result intervals]
+    puts "loop_error_at_release_pct = [format %.4f [expr {[dict get $result loopError] * 100}]]"
     puts "done_cycles = [format %.1f [expr {([dict get $edges done] - $release) / $period}]]"
-    puts "missing_edges = [dict get $result missing]"
-    puts "extra_edges = [dict get $result extra]"
-    puts "first_edge_lsb = [format %.3f [timing::first_edge_error $segments $settled $period]]"
+    puts "missing_edges = [dict get $intervals missing]"
+    puts "extra_edges = [dict get $intervals extra]"
+    puts "wrong_intervals = [dict get $intervals wrong]"
+    puts "interval_error_lsb = [format %.3f [dict get $intervals worst]]"
     puts "simulated_ns = [format %.1f [expr {[dict get $result stop] * 1e9}]]"
     puts "cpu_s = [format %.1f [dict get $result seconds]]"
 }

@@ -1,9 +1,5 @@
 * Five-bit resistor-string DAC with a folded two-level PMOS tree
 
-* Every string segment is built from one 390 ohm rppd unit (w 0.5u) so the
-* tap ratios hold when the sheet resistance moves, and the small unit keeps
-* the string's own capacitance low. V_FB sits exactly 51.2 LSB above ground,
-* the ratio that sets the ramp span against the DAC span.
 
 .subckt dac_inv a y vdd vss
 XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives up to eight gate inputs
@@ -43,56 +39,183 @@ XMPF y flipn an vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} p
 
 .subckt dac vref dac4 dac3 dac2 dac1 dac0 vdac vfb vdd vss
 
-* string from VREF
-XRT1 vref top vss rppd w=0.5u l=0.4865u m=3 $ three units, 130 ohm
-XRT2 top tap0 vss rppd w=0.5u l=0.4865u m=3 $ three units, tap 0 at 0.950 VREF
-XRL1 tap0 tap1 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL2 tap1 tap2 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL3 tap2 tap3 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL4 tap3 tap4 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL5 tap4 tap5 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL6 tap5 tap6 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL7 tap6 tap7 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL8 tap7 tap8 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL9 tap8 tap9 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL10 tap9 tap10 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL11 tap10 tap11 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL12 tap11 tap12 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL13 tap12 tap13 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL14 tap13 tap14 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL15 tap14 tap15 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL16 tap15 tap16 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL17 tap16 tap17 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL18 tap17 tap18 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL19 tap18 tap19 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL20 tap19 tap20 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL21 tap20 tap21 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL22 tap21 tap22 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL23 tap22 tap23 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL24 tap23 tap24 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL25 tap24 tap25 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL26 tap25 tap26 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL27 tap26 tap27 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL28 tap27 tap28 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL29 tap28 tap29 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL30 tap29 tap30 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRL31 tap30 tap31 vss rppd w=0.5u l=0.4865u m=12 $ one LSB, twelve units
-XRB1 tap31 lower1 vss rppd w=0.5u l=0.4865u $ unit, 390 ohm
-XRB2 lower1 lower2 vss rppd w=0.5u l=0.4865u $ unit
-XRB3 lower2 lower3 vss rppd w=0.5u l=0.4865u $ unit
-XRB4 lower3 lower4 vss rppd w=0.5u l=0.4865u $ unit
-XRB5 lower4 lower5 vss rppd w=0.5u l=0.4865u $ unit
-XRB6 lower5 vfb vss rppd w=0.5u l=0.4865u $ unit, parallel to XRB7 to XRB11 for 325 ohm
-XRB7 lower5 lower6 vss rppd w=0.5u l=0.4865u $ unit
-XRB8 lower6 lower7 vss rppd w=0.5u l=0.4865u $ unit
-XRB9 lower7 lower8 vss rppd w=0.5u l=0.4865u $ unit
-XRB10 lower8 lower9 vss rppd w=0.5u l=0.4865u $ unit
-XRB11 lower9 vfb vss rppd w=0.5u l=0.4865u $ unit
-XRF1 vfb bottom1 vss rppd w=0.5u l=0.4865u $ unit, 390 ohm
-XRF2 bottom1 bottom2 vss rppd w=0.5u l=0.4865u $ unit
-XRF3 bottom2 bottom3 vss rppd w=0.5u l=0.4865u $ unit
-XRF4 bottom3 bottom4 vss rppd w=0.5u l=0.4865u $ unit
-XRF5 bottom4 vss vss rppd w=2u l=0.532u $ 104 ohm at the unit's contact share
+* String from VREF
+* Every segment is made of one unit, 8 um by 0.75 um, about 33 ohm, each its own instance
+* with its own mismatch draw. The unit is longer than the kit's 0.5 um minimum and wide, so
+* its two heads are about a quarter of its resistance, and every ratio of the string is a
+* ratio of whole units, which holds when sheet and head resistance move apart. The string
+* is 160 units, so a unit is VREF/160 (6.25 mV at 1.00 V).
+XRT1 vref top1 vss rppd w=8u l=0.75u b=0 $ eight units, tap 0 at 0.950 VREF
+XRT2 top1 top2 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT3 top2 top3 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT4 top3 top4 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT5 top4 top5 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT6 top5 top6 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT7 top6 top7 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRT8 top7 tap0 vss rppd w=8u l=0.75u b=0 $ as XRT1
+XRL1 tap0 tap1 vss rppd w=8u l=0.75u b=0 $ one LSB
+XRL2 tap1 tap2 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL3 tap2 tap3 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL4 tap3 tap4 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL5 tap4 tap5 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL6 tap5 tap6 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL7 tap6 tap7 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL8 tap7 tap8 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL9 tap8 tap9 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL10 tap9 tap10 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL11 tap10 tap11 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL12 tap11 tap12 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL13 tap12 tap13 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL14 tap13 tap14 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL15 tap14 tap15 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL16 tap15 tap16 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL17 tap16 tap17 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL18 tap17 tap18 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL19 tap18 tap19 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL20 tap19 tap20 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL21 tap20 tap21 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL22 tap21 tap22 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL23 tap22 tap23 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL24 tap23 tap24 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL25 tap24 tap25 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL26 tap25 tap26 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL27 tap26 tap27 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL28 tap27 tap28 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL29 tap28 tap29 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL30 tap29 tap30 vss rppd w=8u l=0.75u b=0 $ as XRL1
+XRL31 tap30 tap31 vss rppd w=8u l=0.75u b=0 $ as XRL1
+* Tap 31 to V_FB, 69.8 units: 69 in series, then one in parallel with four in series
+XRB1 tap31 lower1 vss rppd w=8u l=0.75u b=0 $ 69 units in series
+XRB2 lower1 lower2 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB3 lower2 lower3 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB4 lower3 lower4 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB5 lower4 lower5 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB6 lower5 lower6 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB7 lower6 lower7 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB8 lower7 lower8 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB9 lower8 lower9 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB10 lower9 lower10 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB11 lower10 lower11 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB12 lower11 lower12 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB13 lower12 lower13 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB14 lower13 lower14 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB15 lower14 lower15 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB16 lower15 lower16 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB17 lower16 lower17 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB18 lower17 lower18 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB19 lower18 lower19 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB20 lower19 lower20 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB21 lower20 lower21 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB22 lower21 lower22 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB23 lower22 lower23 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB24 lower23 lower24 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB25 lower24 lower25 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB26 lower25 lower26 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB27 lower26 lower27 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB28 lower27 lower28 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB29 lower28 lower29 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB30 lower29 lower30 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB31 lower30 lower31 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB32 lower31 lower32 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB33 lower32 lower33 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB34 lower33 lower34 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB35 lower34 lower35 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB36 lower35 lower36 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB37 lower36 lower37 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB38 lower37 lower38 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB39 lower38 lower39 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB40 lower39 lower40 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB41 lower40 lower41 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB42 lower41 lower42 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB43 lower42 lower43 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB44 lower43 lower44 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB45 lower44 lower45 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB46 lower45 lower46 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB47 lower46 lower47 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB48 lower47 lower48 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB49 lower48 lower49 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB50 lower49 lower50 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB51 lower50 lower51 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB52 lower51 lower52 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB53 lower52 lower53 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB54 lower53 lower54 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB55 lower54 lower55 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB56 lower55 lower56 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB57 lower56 lower57 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB58 lower57 lower58 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB59 lower58 lower59 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB60 lower59 lower60 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB61 lower60 lower61 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB62 lower61 lower62 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB63 lower62 lower63 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB64 lower63 lower64 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB65 lower64 lower65 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB66 lower65 lower66 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB67 lower66 lower67 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB68 lower67 lower68 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRB69 lower68 lower69 vss rppd w=8u l=0.75u b=0 $ as XRB1
+XRP1 lower69 vfb vss rppd w=8u l=0.75u b=0 $ in parallel with XRQ1 to XRQ4, 0.8 unit
+XRQ1 lower69 part1 vss rppd w=8u l=0.75u b=0 $ four in series
+XRQ2 part1 part2 vss rppd w=8u l=0.75u b=0 $ four in series
+XRQ3 part2 part3 vss rppd w=8u l=0.75u b=0 $ four in series
+XRQ4 part3 vfb vss rppd w=8u l=0.75u b=0 $ four in series
+* V_FB to ground, 51.2 units, so V_FB = 0.32 VREF: 51 in series and five in parallel
+XRF1 vfb bottom1 vss rppd w=8u l=0.75u b=0 $ 51 units in series
+XRF2 bottom1 bottom2 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF3 bottom2 bottom3 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF4 bottom3 bottom4 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF5 bottom4 bottom5 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF6 bottom5 bottom6 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF7 bottom6 bottom7 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF8 bottom7 bottom8 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF9 bottom8 bottom9 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF10 bottom9 bottom10 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF11 bottom10 bottom11 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF12 bottom11 bottom12 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF13 bottom12 bottom13 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF14 bottom13 bottom14 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF15 bottom14 bottom15 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF16 bottom15 bottom16 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF17 bottom16 bottom17 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF18 bottom17 bottom18 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF19 bottom18 bottom19 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF20 bottom19 bottom20 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF21 bottom20 bottom21 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF22 bottom21 bottom22 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF23 bottom22 bottom23 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF24 bottom23 bottom24 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF25 bottom24 bottom25 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF26 bottom25 bottom26 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF27 bottom26 bottom27 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF28 bottom27 bottom28 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF29 bottom28 bottom29 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF30 bottom29 bottom30 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF31 bottom30 bottom31 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF32 bottom31 bottom32 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF33 bottom32 bottom33 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF34 bottom33 bottom34 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF35 bottom34 bottom35 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF36 bottom35 bottom36 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF37 bottom36 bottom37 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF38 bottom37 bottom38 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF39 bottom38 bottom39 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF40 bottom39 bottom40 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF41 bottom40 bottom41 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF42 bottom41 bottom42 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF43 bottom42 bottom43 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF44 bottom43 bottom44 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF45 bottom44 bottom45 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF46 bottom45 bottom46 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF47 bottom46 bottom47 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF48 bottom47 bottom48 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF49 bottom48 bottom49 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF50 bottom49 bottom50 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRF51 bottom50 bottom51 vss rppd w=8u l=0.75u b=0 $ as XRF1
+XRG1 bottom51 vss vss rppd w=8u l=0.75u b=0 $ five in parallel, 0.2 unit
+XRG2 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
+XRG3 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
+XRG4 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
+XRG5 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
 
 * decoupling
 XCREF vref vss cap_cmim w=36u l=36u $ 1.9 pF holds VREF against the ramp's reset charge

@@ -1,6 +1,7 @@
 * Cuari on-time generator: divide-by-2, trimmed starved delay line, XOR and phase detector
 
-.subckt ontime cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal out pd vdd vss
+.subckt ontime cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal idelay out pd vdd vss
+* in: cmpgated first comparator edge, ck0 to ck270 phases, trim4 to trim0 and half trim, cal line on ck0, idelay tracked current sourced in; out: out output clock, pd phase detector decision; supply: vdd vss
 
 * Control buffers
 Xicaln calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives four mux gates
@@ -9,31 +10,32 @@ Xicalpn calp calb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 Xicalpp calp calb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives four mux gates
 
 * Starve bias
-* A peaking current source run past its peak makes the reference current fall slightly as the
-* supply rises. The length of XRP sets that slope so that the calibrated delay holds within about
-* 2% from 1.08 to 1.32 V. It needs no start-up circuit, because XR1 always conducts.
-XR1 vdd pkx vss rppd w=0.5u l=150u b=0 ; supply-driven input current
-XRP pkx pkd vss rppd w=0.5u l=25u b=0 ; peaking resistor, sets the supply slope
-XMK1 pkd pkx vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; wide so it runs in weak inversion
-XMK2 pref pkd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=36 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the reference current
-XMBD pref pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=47 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reference diode, 47 units, long for output resistance
-XMB0 vn pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=30 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; base current, 30 units, sets the longest delay
-XMB4m br4 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 16 units
-XMB4s vn trim4 br4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
-XMB3m br3 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 8 units
-XMB3s vn trim3 br3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
-XMB2m br2 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 4 units
-XMB2s vn trim2 br2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
-XMB1m br1 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 2 units
-XMB1s vn trim1 br1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
-XMB0m br0 pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 1 unit
-XMB0s vn trim0 br0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; branch switch, off when the bit is set, small drop
-XMBHm brh_x pref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; half unit, upper of a stacked pair
-XMBHt brh pref brh_x vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; half unit, lower of a stacked pair
-XMBHs vn half brh vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; branch switch, off when half is set
-XMND vn vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; summing diode, a short device keeps vn low
-XMNP vp vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; copies the sum to the PMOS side
-XMPD vp vp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; PMOS diode, twice the NMOS width for equal current
+* The line's current follows idelay, a copy of the tracking current, so its delay follows the
+* period over process and temperature. The line still speeds up by about 9% from 1.2 to 1.32 V at
+* a fixed current, so a share of the copy that grows with the supply is taken off before the mirror.
+XMI idelay idelay vss vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; idelay diode, four units, long for matching
+XMS idelay nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; takes half the supply-driven current off idelay
+XMR nr nr vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; supply-driven diode, two units
+XRS vdd nr vss rppd w=0.5u l=160u b=0 ; sets the supply slope of the starve current
+XMK2 pref idelay vss vss sg13_lv_nmos w=1u l=2u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the remainder into the reference diode
+XMBD pref pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reference diode, 16 units, long for output resistance
+XMB0 vn pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; base current, 20 units, sets the longest delay and the largest step
+XMB4m br4 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 16 units
+XMB4s vn trim4 br4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
+XMB3m br3 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 units
+XMB3s vn trim3 br3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
+XMB2m br2 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units
+XMB2s vn trim2 br2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
+XMB1m br1 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
+XMB1s vn trim1 br1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
+XMB0m br0 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 unit
+XMB0s vn trim0 br0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
+XMBHm brh_x pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half unit, upper of a stacked pair
+XMBHt brh pref brh_x vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half unit, lower of a stacked pair
+XMBHs vn half brh vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; branch switch, off when half is set
+XMND vn vn vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; summing diode, wide and short so the trim branches keep their headroom at 1.08 V
+XMNP vp vn vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; copies the sum to the PMOS side
+XMPD vp vp vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; PMOS diode, wide so the copy keeps its headroom at 1.08 V
 XCN vn vss cap_cmim w=8u l=8u ; holds vn still while the line switches
 XCP vdd vp cap_cmim w=8u l=8u ; holds vp still while the line switches
 
@@ -102,18 +104,18 @@ Xmd270pb dummy270 calp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.1
 * Starved delay line
 * Two starved stages follow each other directly, so every edge passes one NMOS-limited and one
 * PMOS-limited ramp, which keeps the rise and fall delays close without a separate trim.
-XLP1w lsp1 linein vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rail switch, drops little of the swing
-XLP1s line1 vp lsp1 vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; starve, 1.5 times the PMOS diode
-XLN1s line1 vn lsn1 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, 1.5 times the summing diode
-XLN1w lsn1 linein vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; rail switch, drops little of the swing
-XLP2w lsp2 line1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rail switch, drops little of the swing
-XLP2s line2 vp lsp2 vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; starve, 1.5 times the PMOS diode
-XLN2s line2 vn lsn2 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, 1.5 times the summing diode
-XLN2w lsn2 line1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; rail switch, drops little of the swing
-Xilb1n linebuf line2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; squares the slow edge, small input load
-Xilb1p linebuf line2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; squares the slow edge, small input load
-Xilb2n divd linebuf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the XOR and detector inputs
-Xilb2p divd linebuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the XOR and detector inputs
+XLP1w lsp1 linein vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rail switch, wider than the starve device so the starve device alone sets the current
+XLP1s line1 vp lsp1 vdd sg13_lv_pmos w=2.25u l=0.25u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; starve, three quarters of the PMOS diode
+XLN1s line1 vn lsn1 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, three quarters of the summing diode
+XLN1w lsn1 linein vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rail switch, wider than the starve device so the starve device alone sets the current
+XLP2w lsp2 line1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rail switch, wider than the starve device so the starve device alone sets the current
+XLP2s line2 vp lsp2 vdd sg13_lv_pmos w=2.25u l=0.25u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; starve, three quarters of the PMOS diode
+XLN2s line2 vn lsn2 vss sg13_lv_nmos w=0.75u l=0.25u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; starve, three quarters of the summing diode
+XLN2w lsn2 line1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; rail switch, wider than the starve device so the starve device alone sets the current
+Xilb1n linebuf line2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; squares the slow edge
+Xilb1p linebuf line2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; squares the slow edge
+Xilb2n divd linebuf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the XOR and detector inputs, the same as the reference side
+Xilb2p divd linebuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the XOR and detector inputs, the same as the reference side
 
 * Output XOR
 Xixan refb ref vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement for the XNOR
@@ -193,6 +195,7 @@ Xdumtln dum_sk capckb dumqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.
 Xdumtlp dum_sk capck dumqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave keeper gate
 
 * Wire loads
+Cwidelay idelay vss 3f
 Cwlinein linein vss 3f
 Cwref ref vss 3f
 Cwdivd divd vss 3f

@@ -133,22 +133,20 @@ XCb3 top vss cap_cmim w=14.1u l=14.1u $ C_BIAS unit
 XCb4 top vss cap_cmim w=14.1u l=14.1u $ C_BIAS unit
 
 * Replica of the ramp's non-MIM load, four times
-XRr1 top vdd vref vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ reset switch copy, held off
-XRr2 top vdd vref vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ reset switch copy
-XRr3 top vdd vref vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ reset switch copy
-XRr4 top vdd vref vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ reset switch copy
-XRs1 top vss vss vss sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain copy
-XRs2 top vss vss vss sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain copy
-XRs3 top vss vss vss sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain copy
-XRs4 top vss vss vss sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain copy
-XRc1 vss top vss vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate copy
-XRc2 vss top vss vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate copy
-XRc3 vss top vss vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate copy
-XRc4 vss top vss vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate copy
-Cwt top vss 16f
-* The trim also carries four copies of the ramp's 37 fF kick-cancelling capacitor, whose
-* lower plate is held at ground while the ramp runs.
-XCt top vss cap_cmim w=14u l=14u $ ratio trim, about 300 fF, estimated for a swing near 200 mV at tt
+* Each group copies what one capacitor carries while it runs, with CIN joined to it. The
+* switch channels that conduct on the ramp node cannot conduct on this low node, so the trim
+* takes them up with the rest.
+XRr top vdd vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=4 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reset switch drain, held off
+XRk top vdd top vdd sg13_lv_pmos w=8u l=0.13u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reset charge dummy
+XRs top vss vss vss sg13_lv_nmos w=16u l=0.3u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain
+XRtn top vdd top vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ CIN gate NMOS, conducting
+XRtp top vdd top top sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ CIN gate PMOS, both sides and its own well
+XRon top vss vss vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ other side's CIN gate NMOS, open
+XRop top vdd vref vdd sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ other side's CIN gate PMOS, open
+XRp top vdd vref vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=4 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ CIN precharge switch, open
+XRc vss top vss vss sg13_lv_nmos w=8u l=0.3u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate
+Cwt top vss 60f
+XCt top vss cap_cmim w=12u l=12u $ ratio trim, about 220 fF, for a swing near 200 mV at tt
 
 * Reference current and bias mirrors
 Xbias sc sc vfb nbias ncasc ncomp idelay vdd vss track_bias

@@ -85,12 +85,57 @@ test timing-first-edge {the first edge is compared with its code's settled delay
     near [timing::first_edge_error $segments $settled $period] 2.0 1e-9
 } -result 1
 
-test timing-edge-faults {a lost edge and an extra edge are both counted} -body {
-    list [timing::edge_faults {1e-9 2e-9 3e-9 4e-9} 0 $period] \
-         [timing::edge_faults {1e-9 2e-9 4e-9 5e-9} 0 $period] \
-         [timing::edge_faults {1e-9 2e-9 2.2e-9 3e-9} 0 $period] \
-         [timing::edge_faults {1e-9 2e-9 4e-9 5e-9} 3e-9 $period]
-} -result {{0 0} {1 0} {0 1} {0 0}}
+# Edges one period apart at code 10, with the codes in force at each
+proc intervals {rises codes {start 0}} {
+    set faults [timing::interval_faults $rises $codes $start $::period 0.5]
+    list [dict get $faults missing] [dict get $faults extra] [dict get $faults wrong] \
+        [format %.2f [expr {round([dict get $faults worst] * 100) / 100.0}]]
+}
+
+test timing-intervals-lost-extra {a lost edge and an extra edge are both counted} -body {
+    list [intervals {1e-9 2e-9 3e-9 4e-9} {10 10 10 10}] \
+         [intervals {1e-9 2e-9 4e-9 5e-9} {10 10 10 10}] \
+         [intervals {1e-9 2e-9 2.2e-9 3e-9} {10 10 10 10}] \
+         [intervals {1e-9 2e-9 4e-9 5e-9} {10 10 10 10} 3e-9] \
+         [intervals {1e-9 2e-9 4e-9 5e-9} {10 10 10 10} 4.5e-9]
+} -result {{0 0 0 0.00} {1 0 0 0.00} {0 1 0 0.00} {1 0 0 0.00} {0 0 0 0.00}}
+
+test timing-intervals-step {an interval is one period plus the commanded step} -body {
+    set up [expr {2e-9 + $lsb}]
+    set down [expr {2e-9 - $lsb}]
+    list [intervals [list 1e-9 $up [expr {$up + 1e-9}]] {31 32 32}] \
+         [intervals [list 1e-9 $down [expr {$down + 1e-9}]] {32 31 31}] \
+         [intervals [list 1e-9 $up] {32 31}] \
+         [intervals [list 1e-9 [expr {2e-9 + 2 * $lsb}]] {31 32}] \
+         [intervals [list 1e-9 [expr {2e-9 + $lsb}]] {127 0}] \
+         [intervals [list 1e-9 [expr {2e-9 + 32 * $lsb}]] {96 0}]
+} -result {{0 0 0 0.00} {0 0 0 0.00} {0 0 1 2.00} {0 0 1 1.00} {0 0 0 0.00} {0 0 0 0.00}}
+
+test timing-intervals-worst-either-order {the largest error wins, wherever it stands} -body {
+    set small [expr {1e-9 + 0.3 * $lsb}]
+    set large [expr {1e-9 - 0.6 * $lsb}]
+    list [intervals [list 0 $small [expr {$small + $large}]] {5 5 5}] \
+         [intervals [list 0 $large [expr {$large + $small}]] {5 5 5}]
+} -result {{0 0 1 -0.60} {0 0 1 -0.60}}
+
+test timing-intervals-missing-code {an edge without a code fails} -body {
+    timing::interval_faults {1e-9 2e-9} {10 {}} 0 $period 0.5
+} -returnCodes error -match glob -result {*has code ''}
+
+test timing-intervals-none {a record with nothing to judge fails} -body {
+    timing::interval_faults {1e-9 2e-9} {10 10} 3e-9 $period 0.5
+} -returnCodes error -match glob -result {*no output interval*}
+
+test timing-alternation {odd intervals less even ones, at one code only} -body {
+    set rises {0 1.002e-9 2e-9 3.002e-9 4e-9 5.502e-9 6.5e-9 7.502e-9}
+    set codes {3 3 3 3 3 9 9 9}
+    list [format %.3f [expr {[timing::alternation $rises $codes 0] * 1e12}]] \
+         [format %.3f [expr {[timing::alternation $rises $codes 1e-9] * 1e12}]]
+} -result {4.000 -4.000}
+
+test timing-alternation-too-few {fewer than one interval of each parity fails} -body {
+    timing::alternation {0 1e-9} {3 3} 0
+} -returnCodes error -match glob -result {*too few intervals*}
 
 test timing-duty-known {a 30% pulse is 30%, not 70%} -body {
     set rises {0 1e-9 2e-9 3e-9}

@@ -35,8 +35,9 @@ proc value_at {points t} {
 }
 
 # Codes held for hold edges each after done; edge i runs at the code that stood a quarter
-# period before edge i - 1, as in the circuit. extra holds a delay error in LSB by code.
-proc write_case {path sequence hold extra high note} {
+# period before edge i - 2, as in the circuit. extra holds a delay error in LSB by code, and
+# faults a delay error in LSB, or "lost", by edge count after done.
+proc write_case {path sequence hold extra high note {faults {}}} {
     global period lsb vdd
     set references {}
     set cycles [expr {8 + [llength $sequence] * $hold + 3}]
@@ -50,18 +51,30 @@ proc write_case {path sequence hold extra high note} {
     set present [lindex $sequence 0]
     set codeChanges {}
     set outChanges {}
-    set previousEdge ""
-    set applied $present
+    set pipeline [list $present $present]
+    set after 0
     foreach reference [lrange $references 1 end-2] {
-        set code $applied
+        set code [lindex $pipeline 0]
         set delay [expr {200e-12 + ($code % 128) * $lsb}]
         if {[dict exists $extra $code]} {
             set delay [expr {$delay + [dict get $extra $code] * $lsb}]
         }
         set rise [expr {$reference + $delay}]
-        lappend outChanges [list $rise $vdd] [list [expr {$rise + $high}] 0.0]
-        # next edge uses the code standing a quarter period before this one
-        set applied $present
+        set fault ""
+        if {$rise > $done} {
+            incr after
+            if {[dict exists $faults $after]} {
+                set fault [dict get $faults $after]
+            }
+        }
+        if {$fault ne "lost"} {
+            if {$fault ne ""} {
+                set rise [expr {$rise + $fault * $lsb}]
+            }
+            lappend outChanges [list $rise $vdd] [list [expr {$rise + $high}] 0.0]
+        }
+        # the edge after next uses the code standing a quarter period before this one
+        set pipeline [list [lindex $pipeline 1] $present]
         if {$rise > $done} {
             incr count
             if {$count >= $hold && $index + 1 < [llength $sequence]} {
@@ -112,8 +125,76 @@ proc write_case {path sequence hold extra high note} {
     puts "$path: $note"
 }
 
+# Comparator-input ramps, one a period from start. Each entry of slopes is one ramp's slope in
+# V/s; a ramp falls from 1.0 V until it reaches bottom or ends 600 ps after its start, and is
+# back at 1.0 V 150 ps later. A ramp of slope 0 never starts.
+proc write_ramps {path slopes bottom note} {
+    global period
+    set points {{0.0 1.0}}
+    set starts {}
+    set k 0
+    foreach slope $slopes {
+        set start [expr {3e-9 + $k * $period}]
+        lappend starts $start
+        set begin [expr {$start + 50e-12}]
+        set end [expr {$start + 600e-12}]
+        lappend points [list $begin 1.0]
+        if {$slope > 0} {
+            set reach [expr {$begin + (1.0 - $bottom) / $slope}]
+            if {$reach < $end} {
+                lappend points [list $reach $bottom] [list $end $bottom]
+            } else {
+                lappend points [list $end [expr {1.0 - $slope * ($end - $begin)}]]
+            }
+        }
+        lappend points [list [expr {$end + 150e-12}] 1.0]
+        incr k
+    }
+    set startPoints {{0.0 0.0}}
+    foreach start $starts {
+        lappend startPoints [list [expr {$start - 10e-12}] 0.0] [list [expr {$start + 10e-12}] 1.2] \
+            [list [expr {$start + 590e-12}] 1.2] [list [expr {$start + 610e-12}] 0.0]
+    }
+    set times [lsort -real -unique [concat [lmap p $points {lindex $p 0}] [lmap p $startPoints {lindex $p 0}]]]
+    set channel [open $path w]
+    puts $channel "time v(cin) v(start)"
+    foreach t $times {
+        puts $channel [format "%.10e %.10e %.10e" $t [value_at $points $t] [value_at $startPoints $t]]
+    }
+    close $channel
+    puts "$path: $note"
+}
+
+# Ten ramps far off, one 1.5% slow, then 0.8 mV/ps with a +-0.4% ripple that averages out
+# over every eight ramps
+proc settling_slopes {count} {
+    set nominal 0.8e9
+    set slopes {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend slopes [expr {$nominal * (0.5 + 0.045 * $k)}]
+    }
+    lappend slopes [expr {$nominal * 0.985}]
+    for {set k 11} {$k < $count} {incr k} {
+        lappend slopes [expr {$nominal * (1.0 + ($k % 2 ? 0.004 : -0.004))}]
+    }
+    return $slopes
+}
+
 set folder [file dirname [info script]]
 write_case [file join $folder whole_a.txt] {31 32 127 0} 4 {32 0.5 0 -0.3} 500e-12 \
     "DNL +0.5 at 31/32 and -0.3 at 127/0, worst +0.5; duty 50%"
 write_case [file join $folder whole_b.txt] {31 32 127 0} 4 {32 0.3 0 -0.7} 350e-12 \
     "DNL +0.3 at 31/32 and -0.7 at 127/0, worst -0.7; duty 35%"
+write_case [file join $folder whole_wrong_phase.txt] {31 32 127 0} 4 {} 500e-12 \
+    "the first edge at code 32 comes from quadrant 0 (32 LSB early), the settled delays are right" {7 -32}
+write_case [file join $folder whole_lost_edge.txt] {31 32 127 0} 4 {} 500e-12 \
+    "the third edge after done is lost" {3 lost}
+
+set slopes [settling_slopes 40]
+write_ramps [file join $folder ramp_settling.txt] $slopes 0.55 \
+    "settles at the end of ramp 10 (start 13 ns), final slope 0.8 mV/ps"
+lset slopes 36 [expr {0.8e9 * 0.98}]
+write_ramps [file join $folder ramp_late.txt] $slopes 0.55 \
+    "as ramp_settling, but ramp 36, inside the final eight, is 2% slow"
+write_ramps [file join $folder ramp_short.txt] [settling_slopes 40] 0.80 \
+    "as ramp_settling, but every ramp stops at 0.80 V, above the 0.765 V measuring level"

@@ -1,0 +1,136 @@
+# Ramp slope, swing and settling from a record of the comparator input
+
+namespace eval ramp {}
+
+proc ramp::require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "ramp: $message"
+    }
+}
+
+# Falling crossings of level inside [from, to)
+proc ramp::falls_between {times values level from to} {
+    set found {}
+    foreach t [waveform::crossings $times $values $level fall] {
+        if {$t >= $from && $t < $to} {
+            lappend found $t
+        }
+    }
+    return $found
+}
+
+# One entry a ramp start: {start slope}. The slope is taken between the first falling
+# crossing of high after the start and the first falling crossing of low after that, both
+# within one period of the start. A ramp that misses either crossing keeps an empty slope,
+# so that no average can take it for a number.
+proc ramp::slopes {times cin starts high low period} {
+    ramp::require {$high > $low} "the upper level $high is not above the lower level $low"
+    set highs [waveform::crossings $times $cin $high fall]
+    set lows [waveform::crossings $times $cin $low fall]
+    set result {}
+    foreach start $starts {
+        set end [expr {$start + $period}]
+        set slope ""
+        set top ""
+        foreach t $highs {
+            if {$t >= $start && $t < $end} {
+                set top $t
+                break
+            }
+        }
+        if {$top ne ""} {
+            foreach t $lows {
+                if {$t > $top && $t < $end} {
+                    set slope [expr {($high - $low) / ($t - $top)}]
+                    break
+                }
+            }
+        }
+        lappend result [list $start $slope]
+    }
+    return $result
+}
+
+# Mean slope of the last count ramps. Every one of them must be valid and the starts must
+# follow each other one period apart, else there is no figure.
+proc ramp::final_slope {cycles count period} {
+    ramp::require {[llength $cycles] >= $count} "only [llength $cycles] ramps, fewer than $count"
+    set final [lrange $cycles end-[expr {$count - 1}] end]
+    set sum 0.0
+    set previous ""
+    foreach cycle $final {
+        lassign $cycle start slope
+        ramp::require {$slope ne ""} "the ramp starting at $start misses the measuring window"
+        if {$previous ne ""} {
+            set gap [expr {$start - $previous}]
+            ramp::require {abs($gap - $period) < 0.1 * $period} "ramps at $previous and $start are not one period apart"
+        }
+        set sum [expr {$sum + $slope}]
+        set previous $start
+    }
+    return [expr {$sum / $count}]
+}
+
+# Ramp change over window seconds at the final slope
+proc ramp::swing {cycles count period window} {
+    return [expr {[ramp::final_slope $cycles $count $period] * $window}]
+}
+
+# Time from supplyTime until the slope stays within tolerance of its final value: the end of
+# the last ramp that is off, or invalid. A ramp off inside the final window means the
+# reference itself is still moving, so there is no figure.
+proc ramp::settle {cycles count period tolerance supplyTime} {
+    set final [ramp::final_slope $cycles $count $period]
+    set firstFinal [expr {[llength $cycles] - $count}]
+    set last -1
+    set index 0
+    foreach cycle $cycles {
+        set slope [lindex $cycle 1]
+        if {$slope eq "" || abs($slope / $final - 1.0) > $tolerance} {
+            set last $index
+        }
+        incr index
+    }
+    ramp::require {$last < $firstFinal} "the slope is still off by more than [expr {$tolerance * 100}]% in the final $count ramps"
+    if {$last < 0} {
+        return [expr {[lindex $cycles 0 0] - $supplyTime}]
+    }
+    return [expr {[lindex $cycles $last 0] + $period - $supplyTime}]
+}
+
+# Largest relative difference between the mean slope of the count ramps before time at and
+# the final slope, for showing that a loop had settled before a given moment
+proc ramp::error_before {cycles count period at} {
+    set before {}
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] + $period <= $at} {
+            lappend before $cycle
+        }
+    }
+    set early [ramp::final_slope $before $count $period]
+    set final [ramp::final_slope $cycles $count $period]
+    return [expr {abs($early / $final - 1.0)}]
+}
+
+# Level of each capacitor against VREF at the moment its own start rises, as
+# {time deviation}, for showing that the hand-over left it at VREF
+proc ramp::start_levels {times capA capB vref startsA startsB} {
+    set result {}
+    foreach start [lsort -real [concat $startsA $startsB]] {
+        set cap [expr {$start in $startsA ? $capA : $capB}]
+        lappend result [list $start [expr {[waveform::sample $times $cap $start] - [waveform::sample $times $vref $start]}]]
+    }
+    return $result
+}
+
+# Largest magnitude among the values, keeping its sign
+proc ramp::worst {values} {
+    ramp::require {[llength $values] > 0} "no values to take the worst of"
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

@@ -1,13 +1,38 @@
 # Benchmark record
 
-Simulation time is what limits the whole-circuit benches, so the cost of each is recorded here. These are records of runs, not timed tests.
+Simulation time is what limits the whole-circuit benches, so the cost of each is recorded here. These are records of runs, not timed tests. CPU time is user plus system time of the ngspice process, as the benches print it (`cpu_s`), or as ngspice's shell reported it.
+
+## Benches of the sign-off configuration
+
+| Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
+|---|---|---|---|---|---|
+| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 418 s (ss_cold), 407 s (tt), 634 s (ff_hot) | 27 (8 mismatch samples and the nominal one at three corners) | `signoff sim signoff/cuari.toml ramp --corner C --samples 0` |
+| loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
+| noise | DAC, frozen ramp and comparator, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
+| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | about 310 s | 3 | `signoff sim signoff/cuari.toml ontime --corner tt --samples 0` |
+| pi | whole circuit with the logic in d_cosim | about 354 ns | not yet recorded | 3 | |
+| walk | whole circuit with the logic in d_cosim | about 335 ns | not yet recorded | 1 | |
+
+The ramp bench alone costs about 220 CPU-minutes in CI, because the tracking loop needs about 210 ns to settle to 1% at tt and 347 ns at ff_hot and the bench must show that from power-up. With pi and walk at about 5 s of CPU a simulated ns, CI needs about 400 CPU-minutes against its budget of 200, which is listed in `signoff/pending`. A loop that settles within about 150 ns at every corner would bring the ramp bench to about 200 ns.
+
+## Design benches outside sign-off
+
+| Bench | Circuit | Simulated | CPU | Run |
+|---|---|---|---|---|
+| clock | four cml2cmos, qmux and DAC, ramp and comparator stand-ins | 61 ns | 834 s at tt | `signoff sim bench/blocks.toml clock --corner tt --samples 0` |
+| comp | comparator with its bias | 10 ns | about 3 s | `signoff sim bench/blocks.toml comp --corner tt --samples 0` |
+
+## Maximum time step
+
+The benches give ngspice's transient a maximum step on purpose (`.tran 10p STOP 0 TMAX`), because `.tran 10p` alone also caps the step at 10 ps. On the ramp deck at tt, a maximum step of 20 ps and one of 50 ps gave per-cycle slopes 0.016% apart at the same CPU time (471 s); the comparison against 10 ps ran on an intermediate circuit that did not work and is not kept. The ramp bench uses 20 ps, and pi and walk use 50 ps, which is not yet compared against a finer step on the whole circuit.
+
+## Earlier records
 
 | Bench | Circuit | Simulated | Time | Settings | Run |
 |---|---|---|---|---|---|
 | pi, tt | first whole circuit: 833 MOS, logic in d_cosim | 504 ns | did not finish in 90 min | gear, reltol = 1e-4 | `signoff sim`, beside other work |
-| pi, tt | whole circuit: 908 MOS, 72 rppd, 26 MIM, logic in d_cosim | 504 ns | 43 min | trapezoidal, reltol = 1e-3 | `signoff run`, eight runs sharing eight cores |
+| pi, tt | first whole circuit: 908 MOS, 72 rppd, 26 MIM, logic in d_cosim | 504 ns | 43 min | trapezoidal, reltol = 1e-3 | `signoff run`, eight runs sharing eight cores |
 | ramp, tt | first core: 177 MOS | 500 ns | 18 min against 8 min | gear, reltol = 1e-4 against trapezoidal, reltol = 1e-3 | `signoff sim`, two runs side by side |
-| walk, tt | whole circuit, 908 MOS | 655 ns | 63 min | trapezoidal, reltol = 1e-3 | `signoff run`, after the pi runs |
-| ramp, every sample | core: 162 MOS, 17 rppd, 22 MIM | 400 ns | about 6 min | trapezoidal, reltol = 1e-3 | `signoff run`, eight runs sharing eight cores |
+| walk, tt | first whole circuit, 908 MOS | 655 ns | 63 min | trapezoidal, reltol = 1e-3 | `signoff run`, after the pi runs |
 
-On the ramp bench the two settings gave the same swing within 0.1% (203.14 against 202.95 mV) and the same comparator delay within 0.1 ps, so every bench runs with trapezoidal integration at reltol = 1e-3. The whole circuit costs about 5 s of CPU for each simulated ns at tt. The walk is the longest run of CI, and the whole `signoff run` took 89 minutes on eight cores.
+On the first core's ramp bench the two settings gave the same swing within 0.1% (203.14 against 202.95 mV), so every bench runs with trapezoidal integration at reltol = 1e-3. The first full `signoff run` took 89 minutes on eight cores.

@@ -2,7 +2,7 @@
 
 Cuari is a 7-bit phase interpolator for a 1.0 GHz clock. From four quadrature phases it makes one clock, OUT, whose delay the CDR sets with CODE[6:0] in steps of T/128 = 7.8125 ps. It is built on IHP SG13G2 with sg13_lv devices for a supply of 1.08 to 1.32 V and a junction temperature of -20 to 100 C.
 
-This is a first cut. Every block exists as a transistor-level schematic and works in its own bench at the typical corner, and the whole circuit simulates from power-up through calibration, but it does not yet produce one output edge a cycle (see Known limitations). The corners, the layout, the real-number model and the logic's own benches are not done yet. `signoff/pending` lists every open item.
+This is the second cut. Every block exists as a transistor-level schematic with two ramp capacitors taking turns and a pipelined code path, and each block runs in its own bench at the typical corner, but the whole circuit does not yet meet its step and interval figures (see Known limitations). The corners, the layout, the real-number model and the logic's own benches are not done yet. `signoff/pending` lists every open item.
 
 ## Pins
 
@@ -21,19 +21,25 @@ This is a first cut. Every block exists as a transistor-level schematic and work
 
 ### Ramp and threshold
 
-Each cycle one of the four phases starts a falling ramp on a 300 fF MIM capacitor (RAMP). While the ramp is held in reset, a PMOS switch ties RAMP to VREF. When the selected phase rises, the reset opens and a cascoded NMOS sink of 5·I_track pulls RAMP down at S = 5·I_track/C_total. A comparator fires when RAMP falls below VDAC, one of 32 taps of a resistor string on VREF. Code c of a quadrant then crosses (0.048 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
+Each cycle one of the four phases starts a falling ramp from VREF on one of two 300 fF MIM capacitors, C_A and C_B, which take turns. A capacitor that is not ramping is held at VREF by its own PMOS reset switch, so each capacitor has two periods to return to VREF. A cascoded NMOS sink of 5·I_track, steered three ways (C_A, C_B and the RAMPB dummy), pulls the running capacitor down at S = 5·I_track/C_total and otherwise runs into the dummy, so it never turns off. The comparator input CIN follows the running capacitor through a CMOS transmission gate. Between two ramps CIN is held at VREF by its own precharge switch, and the turn moves it from the old capacitor to the next one break before make, so the next capacitor takes no charge from the old ramp level. A comparator fires when CIN falls below VDAC, one of 32 taps of a resistor string on VREF, and its output stage returns low by itself after each edge. Code c of a quadrant then crosses (0.05 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
 
-The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF MIM units and a four-times replica of RAMP's other load, is charged to V_FB and emptied at f/8, so it draws C_BIAS·V_FB·f/8 from the node it is switched on. An opamp holds that node at V_FB = 0.32·VREF, a tap of the DAC string, by driving a PMOS source, and the source current is mirrored five times into the ramp sink. One quadrant of ramp is then S·T/4 = 5·(C_BIAS/C_total)·V_FB/32 = 0.2·VREF, which is exactly the span of the 32 taps. The clock frequency, VREF, the sheet resistance and the MIM density cancel.
+The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF MIM units and a four-times replica of the running capacitor's other load, is charged to V_FB and emptied at f/8, so it draws C_BIAS·V_FB·f/8 from the node it is switched on. An opamp holds that node at V_FB = 0.32·VREF, a tap of the DAC string, by driving a PMOS source, and the source current is mirrored five times into the ramp sink. One quadrant of ramp is then S·T/4 = 5·(C_BIAS/C_total)·V_FB/32 = 0.2·VREF, which is exactly the span of the 32 taps. The clock frequency, VREF, the sheet resistance and the MIM density cancel.
 
 ### Quadrant select and code timing
 
-Four identical flip-flops, each clocked by its own phase with its quadrant's select bit as data, start the ramp, and the comparator's edge clears them, which ends the ramp and starts the reset. Because a flip-flop only responds to its phase's rising edge, a change of quadrant can never give the ramp a runt or an extra start, whichever way the code steps and however late the new select arrives while a phase is high. Only the first comparator edge after the ramp starts passes to the rest of the circuit (cmpgated).
+Four identical flip-flops, each clocked by its own phase with its quadrant's select bit as data, start the ramp on the capacitor whose turn it is. Because a flip-flop only responds to its phase's rising edge, a change of quadrant can never give a start a runt or an extra edge. The first comparator edge of a ramp ends it, changes the turn and is passed on as cmpgated; later comparator edges in the same cycle are ignored.
 
-The code register takes CODE on cmpgated, which comes before the OUT edge of the same cycle, and the new code applies to the next ramp. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 2; the whole-circuit benches assume this latency of one edge.
+The code path is a pipeline with a latency of two output cycles. A holding register takes CODE shortly after each comparator edge, the quadrant register takes its two top bits at a fixed delay after the next ramp starts, and the tap register takes its five low bits at the following comparator edge, so tap and quadrant from one CODE sample act on the same ramp. The quadrant register moves at most one quadrant a cycle. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
+
+| CODE change from one OUT cycle to the next | Specified behaviour |
+|---|---|
+| +1 or -1 code, across quadrant boundaries and the wrap too | exact |
+| +32 codes | exact |
+| any other change | one or two output intervals may be wrong; OUT keeps running and is right from the third cycle |
 
 ### Duty cycle
 
-cmpgated clocks a divide-by-2 (DIV). A delay line of two current-starved stages delays DIV by Td, and OUT = DIV xor DIVD is high for Td after each comparator edge, so Td = T/2 gives a 50% duty cycle. The starve current is set by five binary-weighted branches and a half-step branch, and comes from a peaking current source run past its peak, whose slight fall with supply cancels the line's own speed-up, so the calibrated Td holds when the supply moves.
+cmpgated clocks a divide-by-2 (DIV). A delay line of two current-starved stages delays DIV by Td, and OUT = DIV xor DIVD is high for Td after each comparator edge, so Td = T/2 gives a 50% duty cycle. The starve current is set by five binary-weighted branches and a half-step branch, and comes from the tracking loop (`idelay`), so that the line's delay follows the period, less a small current that grows with VDD and is meant to cancel the line's own speed-up with supply.
 
 After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck0, and an arbiter of cross-coupled NANDs behind matched buffers decides whether the delayed ck0 or ck180 rose first. The logic tries the five trim bits from the top, one lclk cycle each, then turns on the half step, drops `cal` and raises DONE, 30.4 input cycles after reset release (ontime bench of the run below, every corner). OUT carries extra edges during calibration and is a clock only once DONE is high.
 
@@ -42,47 +48,50 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 | Block | Function | Notes |
 |---|---|---|
 | `cml2cmos` | one CML-to-CMOS phase, four with inputs swapped | NMOS pair, PMOS mirror, rppd tail, two inverters; no bias from the tracking loop |
-| `qmux` | code register, phase flip-flops, first-edge gate | register and select reset to code 0 with RST_N |
-| `dac` | 5.2 kΩ rppd string from VREF, predecoded 8:1 then 4:1 PMOS tree | folded tap order in odd groups; direct switches for taps 0 and 31; tap 0 at 0.950·VREF |
+| `qmux` | phase flip-flops, turn flip-flop, first-edge gate, code pipeline | every register resets to code 0 and turn A with RST_N |
+| `dac` | 5.3 kΩ string of 160 equal rppd units from VREF, predecoded 8:1 then 4:1 PMOS tree | folded tap order in odd groups; direct switches for taps 0 and 31; tap 0 at 0.950·VREF, V_FB at 0.32·VREF |
 | `opamp` | two-stage Miller opamp of the tracking loop | PMOS input, L = 2 µm, own rppd bias |
-| `track` | /8 non-overlapping SC clock, /4 lclk, C_BIAS with replica, C_B, bias mirrors | one dummy divider input on each of ck90, ck180, ck270 |
-| `ramp` | reset-to-VREF falling ramp, steered cascoded sink, RAMPB dummy | kick of the reset switch cancelled by a 37 fF MIM capacitor |
-| `comp` | NMOS-input preamplifier with rppd loads, second stage, inverters | both tails mirrored from the tracking loop |
-| `ontime` | divide-by-2, trimmed starved delay line, XNOR, cal muxes, arbiter | peaking current source for the starve reference |
+| `track` | /8 non-overlapping SC clock, /4 lclk, C_BIAS with replica, filter, bias mirrors | one dummy divider input on each of ck90, ck180, ck270; a current copy (`idelay`) for the delay line |
+| `ramp` | two reset-to-VREF capacitors taking turns, three-way steered cascoded sink, RAMPB dummy, CIN gates and precharge | half-size dummies take back the reset switches' release charge |
+| `comp` | NMOS-input preamplifier with rppd loads, second stage, pulse output | output returned low after each edge; both tails mirrored from the tracking loop |
+| `ontime` | divide-by-2, trimmed starved delay line, XNOR, cal muxes, arbiter | starve current from the tracking loop (`idelay`) |
 | `sar_cal` | calibration logic, SystemVerilog | co-simulated through d_cosim and Verilator |
 
 ## Results
 
-Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
-
-All figures come from one `signoff run signoff/cuari.toml` of the first-cut schematic, with its benches at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 100 C).
+Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, made by `signoff sim signoff/cuari.toml BENCH --corner C --samples 0` on this schematic unless a row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, 8 mismatch samples a corner | 170 to 230 mV | 194.97 to 203.24 mV | 191.01 to 199.13 mV | 201.94 to 210.69 mV | ramp | met |
-| Start-up, supply to slope within 1% | ≤ 1000 ns | 171.2 ns | 302.2 ns | 182.2 ns | ramp | met |
-| Tracking-loop phase margin | ≥ 55° | 70.0° | 72.9° | 65.4° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.42 ps | 0.37 ps | 0.52 ps | noise | within the stretch limit |
-| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 52.2% | no value (edges lost) | 33.1% | ontime | missed at ss_cold and ff_hot |
-| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 49.2% | no value | 33.0% | ontime | missed at ss_cold and ff_hot |
-| DNL at the 16 codes, duty, power, function | see `signoff/cuari.limits.toml` | no value | no value | no value | pi | OUT does not run at 1 GHz |
-| Function, 128-code walk | 0 bad steps | no value (stops at code 92) | | | walk | OUT does not run at 1 GHz |
+| Ramp swing (nominal sample) | 170 to 230 mV | 188.8 mV | no figure | 190.9 mV | ramp | open |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 347.3 ns | ramp | open |
+| Tracking-loop phase margin | ≥ 55° | 77.2° | 79.5° | 72.3° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.69 ps | 0.66 ps | 0.68 ps | noise | within the stretch limit |
+| Duty after calibration, on-time bench | 47 to 53% | 49.0% | 61.0% | 50.7% | ontime | open at ss_cold |
+| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 43.8% | 45.2% | 50.5% | ontime | open |
+| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 39.6% | 44.0% | 45.6% | ontime | open |
+| DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-Block figures from the same run (ramp bench, nominal sample):
+The calibrated trim code is 11 of 31 at tt, 0 at ss_cold and 27 at ff_hot, with a step of 7.6, 7.1 and 14.8 ps at T/2.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| t1, cksel rising to RAMP at 0.952·VREF | 147.1 ps | 171.8 ps | 138.7 ps |
-| comparator delay at the threshold | 239.6 ps | 313.3 ps | 185.7 ps |
-| RAMP reset to within 1 mV | 204.4 ps | 278.0 ps | 168.6 ps |
-| core current from VDD | 1212 µA | 1108 µA | 1316 µA |
-| core current from VREF | 466 µA | 471 µA | 459 µA |
-| calibration time, ontime bench | 30.4 cycles | 30.4 cycles | 30.4 cycles |
+Block figures from the ramp bench (nominal sample):
+
+| Figure | Budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| t1, start rising to CIN at 0.952·VREF | | 171.4 ps | 249.6 ps | 186.1 ps |
+| comparator delay at the threshold | ≤ 350 ps at ss_cold | 263.0 ps | 364.4 ps | 193.8 ps |
+| swing of C_A and C_B | equal | 186.6 and 190.9 mV | no figure | 190.9 and 190.9 mV |
+| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -20.0 mV | +2.4 mV | -9.1 mV |
+| next capacitor at its start, after code 0 | within 0.5 mV of VREF | -0.7 mV | +1.1 mV | +0.9 mV |
+| core current from VDD | | 1108 µA | 694 µA | 1208 µA |
+| core current from VREF | | 532 µA | 442 µA | 519 µA |
+
+At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose the next start, so the ss_cold column mixes ramps of both kinds and its swing has no figure.
 
 ## Known limitations
 
-- In the whole circuit OUT rises every 1.1 to 2.2 ns after calibration instead of every 1 ns, at every corner, so the DNL, duty, power and function rows have no value yet. Each block works in its own bench at tt. The suspected cause is that the phase multiplexer holds cksel low and keeps its gate closed until cmpout falls, which waits for the comparator's slow recovery.
-- The comparator takes 239.6 ps at tt and 313.3 ps at ss_cold (ramp bench of the run below), against the 120 ps that the plan assumed at ss_cold. In its block bench (`signoff sim ... comp`, not part of CI) it recovers slowly after each ramp, 481 ps at tt for the top tap, and its delay moves 2.61 ps across the window at ss_cold against a budget of 1.2 ps.
-- In the ontime block bench at tt (`signoff sim ... ontime`) the high time of OUT alternates by about ±55 ps between cycles that start on a rising and on a falling edge of DIV, from the two paths of the XNOR. The 16-cycle average is calibrated, but a balanced XOR is still to come.
-- The core draws 1212 µA from VDD at tt (ramp bench of the run below) and the multiplexer 391 µA (`signoff sim ... clock` at tt, not part of CI), against 0.6 mA and 0.15 mA in the power budget.
-- The phase multiplexer loses edges at ss_cold and stops at ff_hot in its block bench (`signoff sim ... clock`, not part of CI).
+- The new multiplexer stops starting ramps after about seven cycles in its clock bench at tt, because its quadrant register can fall to all zeros, and its start path takes 200 to 230 ps against about 50 ps. The whole circuit does not yet run one ramp a cycle.
+- After a code-31 ramp the next capacitor starts up to 20.0 mV below VREF at tt (ramp bench), partly because the old capacitor's reset pulls VREF down behind its 10 Ω source, so the start level depends on the previous code.
+- At tt capacitor B ramps about 2.3% faster than A, which shows as an alternation between odd and even cycles and keeps the start-up figure from being taken.
+- The comparator takes 364 ps at ss_cold against its 350 ps budget, and its recovery margin there is 104 ps against 250 ps (comparator design bench).
+- The on-time generator's tracked starve current does not cover the corners (the search ends at code 0 at ss_cold) and its supply compensation is too weak.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs of the block's own bench (`signoff sim signoff/cuari.toml BENCH --corner tt`, or the same deck by hand) at the typical corner unless the entry says otherwise; they were taken on the way and are not reproduced by CI.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs of the block's own bench (`signoff sim signoff/cuari.toml BENCH --corner tt`, or the same deck run directly in ngspice) at the typical corner unless the entry says otherwise; they were taken on the way and are not reproduced by CI.
 
 ## DAC
 
@@ -9,6 +9,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Error on the 15 to 16 step.** Every first-level switch toggled when the code carried into the next group of eight, and the disturbance on the string left the output 0.7 LSB off at 600 ps. The low bits are now inverted in odd groups (a folded tap order), so a carry leaves every first-level switch alone.
 
 **Slow full-scale step.** The path through two PMOS switches in series, each with only 0.76 V of gate drive at tap 31, limited the full-scale step to about 590 ps, and widening the tree switches made it worse through the group nodes' capacitance. Taps 0 and 31 now have their own wide switches to the output.
+
+**String units below the kit's minimum length.** The string's unit was 0.5 µm wide and 0.4865 µm long, shorter than the kit's 0.5 µm minimum for rppd, and its two heads were more than a third of its 390 Ω. Twelve of them stood in each LSB as one instance with m = 12, which shares one mismatch draw. The unit is now 8 µm by 0.75 µm (about 33 Ω, heads about a quarter), one unit an LSB, and every unit is its own instance. The string is 160 units from VREF to ground, so every ratio in it is a ratio of whole units: tap 0 at 152 units (0.950 VREF), tap 31 at 121 units, and V_FB at 51.2 units (51 in series and five in parallel), which holds when the sheet and head resistance move apart over corners and temperature. In the kit's mismatch model the unit's spread is about 1.1% (sheet 0.6%, length 1.3% over 0.75 µm), so the 31-unit span is matched to about 0.2%. An operating point at tt gives tap 0 at 0.9500 V, tap 31 at 0.7562 V, V_FB at 0.3200 V and 189 µA from VREF. The 169 instances cost about 0.1 s of CPU a simulated ns more than the 49 they replace in a DAC-only run.
 
 **Decoupling at the string ends.** A capacitor on the ends of the tap section took the output's charge and released it with a 0.2 to 0.9 ns tail. The decoupling is on VREF and V_FB only.
 
@@ -32,6 +34,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Select path too long for a forward step.** With the register clock taken through two inverters and one more on the quadrant select, cmpout to select took 366 ps and missed the old phase's next edge on a forward step at code 31, which gave an extra ramp and then a lost edge. The register now takes its clocks straight from the gate node, the quadrant flip-flops have their own clock driver, and quadrant 0 uses a flip-flop with set so that reset gives code 0 with no extra inverter.
 
+**Two capacitors and the code pipeline.** The multiplexer now starts ramps on C_A and C_B in turn. Each phase has its own end latch, set by the first comparator edge while its flip-flop is on, which clears only that flip-flop, so a clear never reaches the phase that starts the next ramp after a step back. Each capacitor has a kill latch that ends its start within three stages, and the turn is a set-reset latch between the two kill latches, so sel_a changes about three stages after the comparator edge. Toggling the turn on the fall of the running start, as first planned, would change sel_a after a step-back start at these gate speeds. The holding register and the tap register share a clock from the gated edge, with two inverters of hold delay on the tap inputs, and the one-hot quadrant register is clocked by the next phase's rising edge and moves one quadrant forward when the code asks for the opposite quadrant. Figures below are from the clock bench (`signoff sim bench/blocks.toml clock`, design only) and its deck run directly in ngspice with the ss_cold models.
+
+**End latch stuck half-way at ss_cold.** The latch node carried the whole clear net and could not latch within a short comparator pulse. A light latch node now drives the clear net through a buffer.
+
+**Turn too slow.** Taken from the fall of the running start, the turn changed 364 ps after the comparator edge at tt. The set-reset latch between the kill latches brings it to about 185 ps.
+
+**Start delay far above its target.** From the phase edge to the start, the phase flip-flop, the start gate and the output stage take 45 to 80 ps each with their loads, about 200 to 230 ps at tt and 330 ps at ss_cold against a target of about 50 ps. From the comparator edge to the release of the clear is about 250 ps at tt and 400 ps at ss_cold, so after a crossing near tap 30 or 31 the clear still holds at the same phase's next edge and that ramp is lost. Open.
+
+**Quadrant register left empty.** After a late cycle the quadrant register sampled its next-state logic while that was still settling after the holding register changed, and all four selects went to zero. With no select set no phase flip-flop fires, so the quadrant clock, taken from the running phase, never comes again, and the block stops after about seven ramps at tt. The register needs a fallback to quadrant 0 when no select is set, and its sample must be timed against the settled next-state logic, not against the holding register's clock. Open.
+
+**DAC output above VREF.** In the clock bench VDAC rose to 1.06 V, above the 1.00 V reference, about 450 ps after a slow (about 300 ps) rise of dac0 from the register, and the comparator stand-in fired with no ramp running. The cause is not known yet. Open, listed in `signoff/pending`.
+
 ## Core
 
 **Comparator slow with its input pair in triode.** The first five-transistor OTA followed by inverters took 200 to 230 ps, and its delay moved 23 ps across the window, because the PMOS diode load sat at 0.44 V and left 0.16 V across the input pair. A wider PMOS load, a current-comparator second stage, a 40/0.5 µm tail and a pair with L = 0.3 µm keep the tail saturated at 0.758 V and bring the change across the window to 0.8 ps at tt.
@@ -54,6 +68,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Ramp start and comparator too slow for the cycle.** At tt RAMP reached 0.945 V about 320 ps after cksel rose, because releasing the reset kicked it about 60 mV above VREF, and the comparator took about 290 ps. With the reset at a fixed half period, the decision for codes near 31 landed after the reset had begun, and at ss_cold the comparator never fired.
 
+## Two-capacitor core
+
+Figures in this section are from the comparator bench (`signoff sim signoff/cuari.toml comp`) and from a short scratch deck of the ramp and comparator alone, 20 ns at tt with the sink biased by a 68 µA source for 0.8 mV/ps and the multiplexer as an XSPICE stand-in that toggles the turn 40 ps after each comparator edge. They are design steps, not sign-off figures.
+
+**Comparator did not rearm after the top code.** With the output stage returned low after each edge, the first output inverter switched near 0.35 V, close to the floor of the second-stage output, which falls slowly with 48 mV of overdrive (570 ps at tt). The inverter threshold was raised, the delay stages of the pulse were skewed so that the rearm edges are fast, and a 54 µA pull-down on the second-stage output, switched on after the pulse, helps it down once CIN is back above VDAC. Recovery is 319 ps at tt, 447 ps at ss_cold.
+
+**Comparator slower than its budget.** The pulse output added about 50 ps to the first circuit's 240 ps. Lowering the first inverter's threshold to about 0.4 V gives 273 ps at tt with 0.1 ps of change across the window. Doubling the second stage's current, halving the preamplifier's load or resizing its pair each gained less than 20 ps, or cost the change across the window. At ss_cold the delay is 381 ps against 350 ps, and the recovery margin 104 ps against 250 ps. Open.
+
+**Slow ramp start.** The dummy steering gate had weak 0.6 µm pull-downs, so the sink shared its current with the dummy for about 150 ps, and the start inverters (4/2 µm) drove about 40 fF of driver and dummy gates. 4 µm dummy pull-downs and 12/6 µm start inverters bring t1 from about 280 ps to about 170 to 200 ps from the start.
+
+**Bent ramp.** When the dummy gate fell before the capacitor gate was fully up, the common source dipped, the sink overshot to about 340 µA and recovered over about 200 ps, so the slope was 13% steeper in the upper half of the window. The dummy gate now falls one stage after the capacitor gates rise.
+
+**CIN held low by its gate wells.** The transmission-gate PMOS first sat in wells tied to the capacitor side, to remove their body effect. Once the precharge lifted CIN above the old capacitor, the source junction of that well conducted, CIN stayed about 0.25 V above the old capacitor and far below VREF, and the next capacitor took charge from CIN when its gate closed. The wells now sit at VREF.
+
+**Hand-over too slow for code 31.** The first hand-over chain of six inverters with added load gave the precharge about 100 ps and joined CIN to the next capacitor about 300 ps after the turn changed, so after a code-31 ramp the next capacitor was joined to a CIN still 30 to 60 mV below VREF about 50 ps before its start, and took up to 20 mV from it. The chain is now two stages shorter, the gate drivers are twice as strong, and the precharge holds CIN at VREF whenever neither capacitor ramps. After code 0 the next capacitor now starts within 1.6 mV of VREF, but after code 31 it still starts 12 to 19 mV low, partly because of the next item. Open.
+
+**VREF pulled down by the reset of the old capacitor.** Returning a capacitor from about 0.45 V to VREF through its 16 µm switch draws about 165 fC from VREF over several hundred picoseconds, and behind the 10 Ω source VREF sags by about 17 mV and is still about 17 mV low when the next ramp starts after a code-31 ramp. A 3.8 pF local reservoir instead of 0.95 pF changed little, because the current lasts longer than the reservoir's 57 ps time constant, and a 48 µm reset switch, which would finish the reset early, slowed the start buffers so much that the hand-over no longer finished before the start. The start level then depends on the previous code. The reset charge must either be finished well before the next start or be drawn from another rail. Open.
+
 ## On-time generator
 
 **Starve device at the rail.** With the starve device next to the rail, the node between it and the switch dumped its charge into the output at each edge, which gave a fast first step that depended on VDD. The switch now sits at the rail and the starve device at the output.
@@ -70,6 +102,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Offset of the phase detector.** The reference input had slow edges from a loaded NAND against a sharp line output, and the arbiter's two outputs carried unequal loads, which together gave about 40 ps of offset. Both mux outputs now have identical buffers, and an identical dummy flip-flop loads the arbiter's other output, which leaves less than 1 ps.
 
+**Line current from the tracking loop.** The line's starve current now comes from the tracking loop (`idelay`, a PMOS copy of the loop's reference) instead of the peaking reference, so that its delay would follow the period. Four failures met on the way: the new port first reached no device, so the line had no current; with starve devices wider than the 0.5 µm rail switches the switches set the current, and doubling it changed the delay by only about 25% (the switches are now wider); at 1.08 V, ss_cold, the 0.15 µm trim units had 0.14 V across them and the summed current saturated (the units are now 1 µm by 1 µm); and a line of four starved stages, meant to let each node finish its swing within the 500 ps calibration half-period, took about 900 ps because each stage loads the next (the line has two stages again). MIM load capacitors on the line nodes, meant to follow C_BIAS over corners, needed about twice the current and were taken out.
+
+**Trim range at the corners.** With the tracked current the search ends at code 11 at tt (49.0% duty after calibration), at code 27 at ff_hot with only 4 codes to the top and a 14.8 ps step, and at code 0 at ss_cold, where the duty stays at 61.0% (ontime bench, `signoff sim` at each corner). The cause is the fixed part of the line, its output buffers and the switches' turn-on, which scales with gate speed (an FO4 is about 1.5 times slower at ss_cold than at tt) while I_track follows only C_BIAS, V_FB and f. The tracked current alone does not cover the corners, and the line needs a delay made mostly of a tracked ramp or a current that also follows gate speed. Open, listed in `signoff/pending`.
+
+**Supply compensation on the tracked current.** A current of (VDD - Vgs)/R taken off `idelay` before the mirror was meant to cancel the line's speed-up with supply, but it is too weak: after calibration at 1.20 V the duty at 1.32 V is 43.8% at tt, and after calibration at 1.08 V it is 39.6%. A stronger subtraction would leave almost no current at ff_hot, where that current is largest and I_track smallest, so the compensation must scale with `idelay` itself. Open, listed in `signoff/pending`.
+
+**Arbiter offset from a stronger line driver.** Upsizing the `divd` inverter unbalanced it against the `ref` side and gave 54.3% duty after calibration at tt. Matched 0.5/1 µm drivers on both sides gave 49.8% in that run.
+
 **Wide output pulse from the XNOR.** A weak XNOR pull-up added about 22 ps to the average high time. Its PMOS was widened to 2.3 µm, a setting tuned at tt only.
 
 ## Benches
@@ -77,6 +117,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Co-simulated logic in two libraries.** A first CDR stand-in for the whole-circuit benches was a second d_cosim model (Icarus, then Verilator) beside the calibration logic. ngspice crashed with a segmentation fault whenever two co-simulated models were loaded in one run, while each ran on its own. The stand-in is now an XSPICE d_state machine whose state file the bench writes.
 
 **Output delay of d_cosim.** Its default output delay is 1 ns, which added 1 ns to done. The wrapper sets delay=10p.
+
+**Figures that a broken circuit passed.** Four ways were found in the measurement code. The ramp's settling was judged against the mean of the last eight ramps of a 400 ns record, which may still be moving, and could not exceed 397 ns. A ramp whose window measure failed kept a slope of 0 and was averaged into the swing. Missing and extra edges were counted only from cycle 64 after reset release, after pi's 31/32 step. And only output intervals outside 0.5 to 1.5 periods counted, while the settled delays skipped each code's first edges, so an edge from the wrong quadrant at a boundary step passed. The ramp figures are now computed by Tcl procedures that use only valid ramps, give no swing or settling unless every final ramp is valid, and give no settling when the slope is still off inside the final window. Every output interval that ends after done plus two cycles is judged against one period plus the commanded step within ±0.5 LSB, first edges included, with the pipeline's latency of two edges. Each fault has a case in `tests/cases/` that the old code passes and the new code catches.
+
+**Jitter divided by the nominal slope.** The noise estimate divided by 0.8 mV/ps at every corner and took code 16. It now divides by the slope at the corner, from the sink current and the running node's capacitance at 1 GHz, and takes code 31, whose ramp integrates longest. Referred through the second stage's output, which the pulse logic behind it holds near a rail at the frozen crossing, the estimate read 9.2 ps; it is now taken at the preamplifier's differential output, which its resistor loads keep linear.
+
+**Transient with the loop-break elements in place.** A first loop bench that ran the real tracking block in a transient beside the averaged loop took about 10 s of CPU a simulated ns, because the 1 TH break inductor and 1 F injection capacitor of the AC loop slowed every time step (2.5 s with them set aside, 0.6 s for the block alone), and it would have had to wait for the loop to settle. The bench now sets them aside during the transient and holds the block's switched node at V_FB with its sources off, so the switched current is steady at once, and the whole bench takes about 35 s.
 
 **Run time of the whole circuit.** The first whole-circuit run at tt, with 833 MOS devices under gear integration and reltol=1e-4, did not finish 504 ns of simulated time within 90 minutes. A comparison on the ramp bench at tt gave the same swing within 0.1% (203.14 mV against 202.95 mV) and the same comparator delay within 0.1 ps with trapezoidal integration at reltol=1e-3, in 8 minutes instead of 18, so every bench now runs with those settings.
 
