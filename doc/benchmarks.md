@@ -6,14 +6,14 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 
 | Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
 |---|---|---|---|---|---|
-| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 418 s (ss_cold), 407 s (tt), 634 s (ff_hot) | 27 (8 mismatch samples and the nominal one at three corners) | `signoff sim signoff/cuari.toml ramp --corner C --samples 0` |
+| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 281 to 402 s (ss_cold), 412 to 495 s (tt), 404 to 584 s (ff_hot) | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
 | loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
 | noise | DAC, frozen ramp and comparator, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
-| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | about 310 s | 3 | `signoff sim signoff/cuari.toml ontime --corner tt --samples 0` |
-| pi | whole circuit with the logic in d_cosim | about 354 ns | not yet recorded | 3 | |
-| walk | whole circuit with the logic in d_cosim | about 335 ns | not yet recorded | 1 | |
+| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | 412 s (tt), 427 s (ss_cold), 619 s (ff_hot) of wall time | 3 | the `signoff run` below |
+| pi | whole circuit with the logic in d_cosim | 354 ns | 37 to 47 min of wall time on a fully loaded machine | 3 | the `signoff run` below |
+| walk | whole circuit with the logic in d_cosim | 334 ns | 31 min of wall time | 1 | the `signoff run` below |
 
-The ramp bench alone costs about 220 CPU-minutes in CI, because the tracking loop needs about 210 ns to settle to 1% at tt and 347 ns at ff_hot and the bench must show that from power-up. With pi and walk at about 5 s of CPU a simulated ns, CI needs about 400 CPU-minutes against its budget of 200, which is listed in `signoff/pending`. A loop that settles within about 150 ns at every corner would bring the ramp bench to about 200 ns.
+The run below is `.ci/run` on a clean clone of this schematic with an empty HOME, which ended SIGNOFF OPEN after 65 minutes on eight cores (3897 s for the specification's rows). pi and walk stop early in that run, because the multiplexer starts no ramp during reset and the benches then have no ramp to show the loop settled. The ramp bench alone costs about 200 CPU-minutes in CI, because the tracking loop needs about 210 ns to settle to 1% at tt and 347 ns at ff_hot and the bench must show that from power-up. With pi and walk at 6 to 8 s of CPU a simulated ns on a loaded machine, CI needs about 380 CPU-minutes against its budget of 200, which is listed in `signoff/pending`. On a machine with two cores it would not finish within CI's 120 minutes. A loop that settles within about 150 ns at every corner would bring the ramp bench to about 200 ns.
 
 ## Design benches outside sign-off
 

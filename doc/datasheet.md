@@ -59,11 +59,11 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 
 ## Results
 
-Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, made by `signoff sim signoff/cuari.toml BENCH --corner C --samples 0` on this schematic unless a row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
+Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, made by `signoff sim signoff/cuari.toml BENCH --corner C --samples 0` on this schematic, except the swing ranges, which are from the `signoff run` of `.ci/run` with 8 fixed-seed mismatch samples a corner. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing (nominal sample) | 170 to 230 mV | 188.8 mV | no figure | 190.9 mV | ramp | open |
+| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 184.7 to 190.7 mV | no figure | 187.6 to 193.4 mV, one sample without a figure | ramp | open |
 | Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 347.3 ns | ramp | open |
 | Tracking-loop phase margin | ≥ 55° | 77.2° | 79.5° | 72.3° | loop | met |
 | Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.69 ps | 0.66 ps | 0.68 ps | noise | within the stretch limit |
