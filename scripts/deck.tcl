@@ -57,7 +57,6 @@ proc deck::measure {log name} {
     return $value
 }
 
-
 # A plain bench deck made ready to run as a command bench: signoff's header and netlist
 # follow the title line, the deck's own includes of listed cells are dropped, and the
 # blocks above the cells (given as project files) are included from the run folder.

@@ -8,17 +8,6 @@ proc ramp::require {condition message} {
     }
 }
 
-# Falling crossings of level inside [from, to)
-proc ramp::falls_between {times values level from to} {
-    set found {}
-    foreach t [waveform::crossings $times $values $level fall] {
-        if {$t >= $from && $t < $to} {
-            lappend found $t
-        }
-    }
-    return $found
-}
-
 # One entry a ramp start: {start slope}. The slope is taken between the first falling
 # crossing of high after the start and the first falling crossing of low after that, both
 # within one period of the start. A ramp that misses either crossing keeps an empty slope,

@@ -14,7 +14,7 @@ namespace eval whole {
     # Output intervals judged from done plus this many cycles, within this many LSB
     variable judgeAfter 2
     variable intervalTolerance 0.5
-    # Loop settled before release: slope on CIN between these levels, within 0.1%
+    # Loop settled before release: slope on CIN between these fractions of VREF, within 0.1%
     variable settleHigh 0.945
     variable settleLow 0.845
     variable settleTolerance 0.001
@@ -133,9 +133,9 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     return $path
 }
 
-# Codes sampled from the CODE pins, one for each output edge. The register takes CODE on the
-# comparator edge shortly before an OUT edge and applies it to the next ramp, so edge i runs
-# at the code that stood a quarter period before edge i - latency.
+# Codes sampled from the CODE pins, one for each output edge. The holding register takes CODE
+# at the comparator edge shortly before an OUT edge and the ramp two cycles later runs at it,
+# so edge i runs at the code that stood a quarter period before edge i - latency.
 proc whole::edge_codes {wave edges threshold} {
     variable period
     variable codeLatency
@@ -226,8 +226,9 @@ proc whole::loop_error {wave vdd release} {
     variable period
     variable settleHigh
     variable settleLow
+    set vref [deck::environment SIGNOFF_VREF]
     set cycles [ramp::slopes [waveform::column $wave time] [waveform::column $wave v(xdut.xcore.cin)] \
-        [whole::starts $wave $vdd] $settleHigh $settleLow $period]
+        [whole::starts $wave $vdd] [expr {$settleHigh * $vref}] [expr {$settleLow * $vref}] $period]
     return [ramp::error_before $cycles 8 $period $release]
 }
 

@@ -24,7 +24,7 @@ The run below is `.ci/run` on a clean clone of this schematic with an empty HOME
 
 ## Maximum time step
 
-The benches give ngspice's transient a maximum step on purpose (`.tran 10p STOP 0 TMAX`), because `.tran 10p` alone also caps the step at 10 ps. On the ramp deck at tt, a maximum step of 20 ps and one of 50 ps gave per-cycle slopes 0.016% apart at the same CPU time (471 s); the comparison against 10 ps ran on an intermediate circuit that did not work and is not kept. The ramp bench uses 20 ps, and pi and walk use 50 ps, which is not yet compared against a finer step on the whole circuit.
+The benches give ngspice's transient a maximum step on purpose (`.tran 10p STOP 0 TMAX`), because `.tran 10p` alone also caps the step at 10 ps. On the ramp deck at tt, with an intermediate version of the two-capacitor core during design, a maximum step of 20 ps and one of 50 ps gave per-cycle slopes 0.016% apart at the same CPU time (471 s); that run is not repeated on this schematic, and the comparison against 10 ps ran on a circuit that did not work and is not kept. The ramp bench uses 20 ps, and pi and walk use 50 ps, which is not yet compared against a finer step on the whole circuit.
 
 ## Earlier records
 

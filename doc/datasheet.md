@@ -93,5 +93,5 @@ At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose
 - The new multiplexer stops starting ramps after about seven cycles in its clock bench at tt, because its quadrant register can fall to all zeros, and its start path takes 200 to 230 ps against about 50 ps. The whole circuit does not yet run one ramp a cycle.
 - After a code-31 ramp the next capacitor starts up to 20.0 mV below VREF at tt (ramp bench), partly because the old capacitor's reset pulls VREF down behind its 10 Ω source, so the start level depends on the previous code.
 - At tt capacitor B ramps about 2.3% faster than A, which shows as an alternation between odd and even cycles and keeps the start-up figure from being taken.
-- The comparator takes 364 ps at ss_cold against its 350 ps budget, and its recovery margin there is 104 ps against 250 ps (comparator design bench).
+- The comparator takes 364 ps at ss_cold in the ramp bench and 357 ps in its own design bench, against its 350 ps budget; its recovery margin there is 101 ps against 250 ps, and at ff_hot its delay changes by 3.7 ps across the window against 1.2 ps (`signoff sim bench/blocks.toml comp`).
 - The on-time generator's tracked starve current does not cover the corners (the search ends at code 0 at ss_cold) and its supply compensation is too weak.

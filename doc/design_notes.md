@@ -72,9 +72,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 Figures in this section are from the comparator bench (`signoff sim signoff/cuari.toml comp`) and from a short scratch deck of the ramp and comparator alone, 20 ns at tt with the sink biased by a 68 µA source for 0.8 mV/ps and the multiplexer as an XSPICE stand-in that toggles the turn 40 ps after each comparator edge. They are design steps, not sign-off figures.
 
-**Comparator did not rearm after the top code.** With the output stage returned low after each edge, the first output inverter switched near 0.35 V, close to the floor of the second-stage output, which falls slowly with 48 mV of overdrive (570 ps at tt). The inverter threshold was raised, the delay stages of the pulse were skewed so that the rearm edges are fast, and a 54 µA pull-down on the second-stage output, switched on after the pulse, helps it down once CIN is back above VDAC. Recovery is 319 ps at tt, 447 ps at ss_cold.
+**Comparator did not rearm after the top code.** With the output stage returned low after each edge, the first output inverter switched near 0.35 V, close to the floor of the second-stage output, which falls slowly with 48 mV of overdrive (570 ps at tt). The inverter threshold was raised, the delay stages of the pulse were skewed so that the rearm edges are fast, and a 54 µA pull-down on the second-stage output, switched on after the pulse, helps it down once CIN is back above VDAC. Recovery is 338 ps at tt and 450 ps at ss_cold in the comparator bench (`signoff sim bench/blocks.toml comp`) on this schematic.
 
-**Comparator slower than its budget.** The pulse output added about 50 ps to the first circuit's 240 ps. Lowering the first inverter's threshold to about 0.4 V gives 273 ps at tt with 0.1 ps of change across the window. Doubling the second stage's current, halving the preamplifier's load or resizing its pair each gained less than 20 ps, or cost the change across the window. At ss_cold the delay is 381 ps against 350 ps, and the recovery margin 104 ps against 250 ps. Open.
+**Comparator slower than its budget.** The pulse output added about 50 ps to the first circuit's 240 ps. Lowering the first inverter's threshold to about 0.4 V gives 273 ps at tt with 0.1 ps of change across the window. Doubling the second stage's current, halving the preamplifier's load or resizing its pair each gained less than 20 ps, or cost the change across the window. In the comparator bench on this schematic the delay is 273, 357 and 172 ps at tt, ss_cold and ff_hot, against 350 ps at ss_cold; the recovery margin at ss_cold is 101 ps against 250 ps; and at ff_hot the delay changes by 3.7 ps across the window against 1.2 ps. Open.
 
 **Slow ramp start.** The dummy steering gate had weak 0.6 µm pull-downs, so the sink shared its current with the dummy for about 150 ps, and the start inverters (4/2 µm) drove about 40 fF of driver and dummy gates. 4 µm dummy pull-downs and 12/6 µm start inverters bring t1 from about 280 ps to about 170 to 200 ps from the start.
 
