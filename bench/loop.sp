@@ -68,8 +68,16 @@ clclk lclk 0 10f
 * resistor, in this bench only. Its value is set from the run above before the AC analysis.
 rsc sc 0 6k
 
+* Sample and hold
+* The opamp takes the switched node's level once a switching period and holds it, which the
+* averaged loop sees as a delay of half the period. An ideal buffer and delay line stand in
+* for it, in this bench only.
+ebuffer scb 0 sc 0 1
+tzoh scb 0 scd 0 z0=1k td=4n
+rzoh scd 0 1k
+
 * Loop break at the opamp input: the inductor closes the loop at DC only, the capacitor injects
-lbreak sc sense 1T
+lbreak scd sense 1T
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
@@ -105,7 +113,7 @@ alter rsc = $&ravg
 alter lbreak = 1e12
 alter cinject = 1
 ac dec 40 1k 1g
-let loopgain = -v(sc)/v(sense)
+let loopgain = -v(scd)/v(sense)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 let dc_gain = gain_db[0]

@@ -80,7 +80,7 @@ xcncomp ncomp 0 cap_cmim w=8u l=8u
 Clclk lclk 0 10f
 
 * Loop filter and mirror start at their settled typical values
-.ic v(xtrack.sc)=0.32 v(xtrack.xbias.sensef)=0.32 v(xtrack.xbias.pg)={vcal-0.732} v(xtrack.xbias.pgf)={vcal-0.726}
+.ic v(xtrack.sc)=0.32 v(xtrack.held)=0.32 v(xtrack.sample)=0.32 v(xtrack.xbias.sensef)=0.32 v(xtrack.xbias.pg)={vcal-0.757} v(xtrack.xbias.pgf)={vcal-0.757}
 
 * Device under test
 xon cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal idelay out pd vdd 0 ontime

@@ -55,8 +55,8 @@ rck270 c270 ck270 100
 
 * Multiplexer stand-in
 * Each ck0 rise starts a ramp 50 ps later on the capacitor whose turn it is, the first cmpout
-* rise ends it 60 ps later, and the turn changes 40 ps after that comparator edge. The turn starts
-* low, so B ramps first.
+* rise ends it 60 ps later, and the turn changes 60 ps after the running start falls. The turn
+* starts low, so B ramps first.
 aclocks [ck0 cmpout] [ck0_d cmpout_d] threshold
 .model threshold adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
 aone one high
@@ -77,8 +77,8 @@ arun one ck0_d NULL clear run NULL runflop
 .model runflop d_dff(clk_delay=50p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 arunn run run_n invert
 .model invert d_inverter(rise_delay=1p fall_delay=1p)
-aturn one cmpout_d NULL NULL turn NULL turnflop
-.model turnflop d_tff(clk_delay=40p rise_delay=1p fall_delay=1p ic=0)
+aturn one run_n NULL NULL turn NULL turnflop
+.model turnflop d_tff(clk_delay=60p rise_delay=1p fall_delay=1p ic=0)
 aturnn turn turn_n invert
 * The capacitor is chosen when its ramp starts, so the turn may change while a ramp ends.
 aside turn run NULL NULL side side_n sideflop

@@ -22,9 +22,11 @@ namespace eval whole {
     # the run does not repeat the start-up that the ramp bench shows from zero.
     variable loopStart {
         xdut.xcore.xtrack.sc 0.32
+        xdut.xcore.xtrack.held 0.32
+        xdut.xcore.xtrack.sample 0.32
         xdut.xcore.xtrack.xbias.sensef 0.32
-        xdut.xcore.xtrack.xbias.pg {vdd-0.732}
-        xdut.xcore.xtrack.xbias.pgf {vdd-0.726}
+        xdut.xcore.xtrack.xbias.pg {vdd-0.757}
+        xdut.xcore.xtrack.xbias.pgf {vdd-0.757}
     }
 }
 

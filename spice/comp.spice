@@ -4,49 +4,59 @@
 * in cin: ramp input; in vdac: threshold; in ncomp: bias diode gate; out cmpout: pulse after each crossing; supply vdd vss
 
 * Preamplifier
-* Resistor loads hold the pair's drains within 0.25 V of the supply, so the pair stays saturated
-* with CIN at VREF and a 1.08 V supply, where a PMOS mirror load would put it in triode.
+* Resistor loads hold the pair's drains about 0.3 V below the supply, so the pair stays saturated
+* with CIN at VREF and a 1.08 V supply, where a PMOS mirror load would put it in triode. The
+* narrow resistors lighten its outputs. The pair stays single-finger, because two fingers of
+* half the width raise the noise at its outputs by about 8% in this model.
+* The tails copy the diode at half a micron, where the current still rises steeply with drain
+* voltage. Their drains sit higher than the diode's, so at tt they carry 1.4 to 1.5 times the
+* nominal ratio, less at the bottom tap and at ss_cold.
 XMt tail ncomp vss vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ four times the bias diode, 96 uA
 XM1 da cin tail vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ longer than minimum, its lower threshold keeps the tail saturated at 0.758 V
 XM2 db vdac tail vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XM1
-XR1 vdd da vss rppd w=1u l=15u b=0 $ about 4 kohm, gain near 2
-XR2 vdd db vss rppd w=1u l=15u b=0 $ matches XR1
+XR1 vdd da vss rppd w=0.5u l=7.5u b=0 $ about 4 kohm, gain near 3; half width for a quarter of the body capacitance
+XR2 vdd db vss rppd w=0.5u l=7.5u b=0 $ matches XR1
 
 * Second stage
-* Its tail sits a gate voltage below the preamplifier outputs, and x cannot fall below it. The
-* inverter threshold must stay above that floor at 1.32 V, fast and hot, which sets the 3 um
-* pair width and the 4 kohm loads.
-XMt2 tail2 ncomp vss vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ three times the bias diode, 72 uA
+* Node x rests on the tail, a gate voltage below the lower preamplifier output, and the
+* inverter behind it must switch above that floor at 1.32 V, fast and hot. At 1.08 V, slow and
+* cold, the same tail falls into triode between ramps and must recover before the crossing,
+* which it barely does at the top tap; a larger preamplifier drop or current makes the top tap
+* late there. The small pair and mirror keep x light, so the 96 uA tail moves it quickly.
+XMt2 tail2 ncomp vss vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ four times the bias diode, 96 uA
 XM5 dc da tail2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ short for speed, its offset is divided by the preamplifier gain
 XM6 x db tail2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM5
-XM7 dc dc vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ mirror diode
-XM8 x dc vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ mirror output
+XM7 dc dc vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, keeps XM5 saturated at the full tail current
+XM8 x dc vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, matches XM7
 
 * Output pulse
-* cmpout is the NOR of the inverted second-stage output and a copy of it delayed by three
-* stages, so it falls by itself after the delay and stays low while x stays high, which it
-* does until CIN is back above VDAC.
-XMi1_p o1 x vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ with XMi1_n a threshold near 0.4 V, above the floor of x
-XMi1_n o1 x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ with XMi1_p a threshold near 0.4 V, just above the floor of x, for an early edge
-* The delay stages are skewed: their edges that end a pulse are slow and set its width, and
-* their edges that rearm the output are fast, which shortens the recovery.
-XMe1_p e1 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slow edge, pulse width
-XMe1_n e1 o1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fast edge, rearm
-XMe2_p e2 e1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fast edge, rearm
-XMe2_n e2 e1 vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u $ slow edge, pulse width
-XMe3_p e3 e2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slow edge, pulse width
-XMe3_n e3 e2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fast edge, rearm
-* After the pulse a 54 uA pull-down on x helps the second stage return it low once CIN is back
-* above VDAC. While CIN stays below, the mirror's full 72 uA holds x high and no second pulse
-* follows.
-XMrs x e3 rs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on from the end of the pulse until the output is rearmed
-XMrc rs ncomp vss vss sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 54 uA, three quarters of the mirror's full current
-XMo_pa on e3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pull-up, doubled
-XMo_pb cmpout o1 on vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pull-up, doubled
-XMo_na cmpout o1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the multiplexer and wiring
-XMo_nb cmpout e3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ returns the output low after the delay
-Cwe1 e1 vss 3f
-Cwe2 e2 vss 3f
+* cmpout is the NOR of the inverted second-stage output o1 and e3, which rises three stages
+* after o1 falls and falls one stage after o1 rises. The pulse thus ends by itself and cannot
+* repeat while x stays high, and e3 releases the output one stage after o1 rises.
+XMi1_p o1 x vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ threshold above the floor of x at 1.32 V; strong enough to rearm quickly
+XMi1_n o1 x vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ firing edge, drives the output NOR and the delay chain
+XMe1_p e1 o1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ pulse width edge, also drives the reset switch
+XMe1_n e1 o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ rearm edge
+XMe2_p e2 e1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ rearm edge
+XMe2_n e2 e1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulse width edge
+XMe3_pa e3m o1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ series pull-up, ends the pulse
+XMe3_pb e3 e2 e3m vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ series pull-up, ends the pulse
+XMe3_na e3 o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ rearms the output as soon as o1 rises
+XMe3_nb e3 e2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds e3 low before the pulse
+XMo_pa on e3 vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ series pull-up, 14 fF of multiplexer input and wiring
+XMo_pb cmpout o1 on vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ series pull-up on the output side, takes the firing edge
+XMo_na cmpout o1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ holds the output low while armed
+XMo_nb cmpout e3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ returns the output low after the delay
+
+* Reset of x
+* From one stage after the firing edge until the output is armed again, a 78 uA pull-down on x
+* lowers its level while CIN stays below VDAC and speeds its fall once CIN is back. It is
+* held to about 0.8 of the mirror's full current, so x stays above the inverter threshold
+* however long CIN stays below, and no second pulse follows.
+XMrs x e1 rs vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ switch, on while e1 is high
+XMrc rs ncomp vss vss sg13_lv_nmos w=13u l=0.5u as=4.42p ad=4.42p ps=26.68u pd=26.68u $ 78 uA, about 0.8 of the mirror's full current
+Cwe1 e1 vss 2f
+Cwe2 e2 vss 2f
 
 * Bias line decoupling against the tails' drain swings
 XCn ncomp vss cap_cmim w=8u l=8u $ about 100 fF

@@ -1,5 +1,7 @@
 * Quadrant multiplexer, turn flip-flop, first-edge gate and code pipeline
 
+
+
 .subckt qmux_inv a y vdd vss
 * in a; out y; supply vdd vss
 XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ light local loads
@@ -26,44 +28,6 @@ XMPA y a mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={
 XMPB mid b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPA
 .ends qmux_nor2
 
-.subckt qmux_nor2_strong a b y vdd vss
-* in a b; out y = not(a or b); supply vdd vss
-XMNA y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ turns the ramp over one stage after the kill
-XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ hold path, not timed
-XMPA y a mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ two in series, drives the ramp and both start gates
-XMPB mid b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
-.ends qmux_nor2_strong
-
-.subckt qmux_nor3 a b c y vdd vss
-* in a b c; out y = not(a or b or c); supply vdd vss
-XMNA y a vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as={0.8u*0.34u} ad={0.8u*0.34u} ps={2*(0.8u+0.34u)} pd={2*(0.8u+0.34u)} $ turns the ramp over one stage after the kill
-XMNB y b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as={0.8u*0.34u} ad={0.8u*0.34u} ps={2*(0.8u+0.34u)} pd={2*(0.8u+0.34u)} $ as XMNA
-XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
-XMPA y a mid1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ three in series, drives both start gates
-XMPB mid1 b mid2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ as XMPA
-XMPC mid2 c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ as XMPA
-.ends qmux_nor3
-
-.subckt qmux_nand2 a b y vdd vss
-* in a b; out y = not(a and b); supply vdd vss
-XMNA y a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ two in series, doubled
-XMNB mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMNA
-XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ one small gate to drive
-XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
-.ends qmux_nand2
-
-.subckt qmux_nand4 a b c d y vdd vss
-* in a b c d; out y = not(a and b and c and d); supply vdd vss
-XMNA y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ four in series, quadrupled
-XMNB mid1 b mid2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ as XMNA
-XMNC mid2 c mid3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ as XMNA
-XMND mid3 d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ as XMNA
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ fast rise, the timed edge
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPA
-XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPA
-XMPD y d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPA
-.ends qmux_nand4
-
 .subckt qmux_aoi22 a b c d y vdd vss
 * in a b c d; out y = not((a and b) or (c and d)); supply vdd vss
 XMNA y a mida vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ two in series, doubled
@@ -76,72 +40,135 @@ XMPC midp c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} p
 XMPD midp d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPA
 .ends qmux_aoi22
 
-* y = not(a and (k or c) or r), the end latch of one phase with k its own
-* inverted output. The first comparator edge while the phase flip-flop is on
-* sets it, and it lets go once the flip-flop output has fallen. Its node is
-* kept light so that it latches within a short comparator pulse at ss_cold.
-* Reset holds y low.
-.subckt qmux_edge a k c r y vdd vss
-* in a: phase flip-flop output; in k: latch feedback; in c: comparator; in r: reset; out y: low once the ramp has ended; supply vdd vss
-XMNA y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ two in series on the comparator path
-XMNC mid c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNA
-XMNK mid k vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ hold path, as strong as the set path
-XMNR y r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
-XMPR top r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ in series with the whole pull-up
-XMPA y a top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ releases the latch when the flip-flop clears
-XMPK y k midp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ two in series, not timed
-XMPC midp c top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMPK
-.ends qmux_edge
+* y = not(a and b and c and d), the window of one phase for one capacitor.
+* The phase edge (d) arrives last, next to the output, and the other three
+* inputs are high long before it, so the nodes below sit at ground.
+.subckt qmux_window a b c d y vdd vss
+* in a: turn; in b: select latch; in c: phase before; in d: phase; out y: window, low active; supply vdd vss
+XMND y d m3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as={2.5u*0.34u} ad={2.5u*0.34u} ps={2*(2.5u+0.34u)} pd={2*(2.5u+0.34u)} $ four in series, about 12 fF of start latch
+XMNC m3 c m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as={2.5u*0.34u} ad={2.5u*0.34u} ps={2*(2.5u+0.34u)} pd={2*(2.5u+0.34u)} $ as XMND
+XMNB m2 b m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as={2.5u*0.34u} ad={2.5u*0.34u} ps={2*(2.5u+0.34u)} pd={2*(2.5u+0.34u)} $ as XMND
+XMNA m1 a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as={2.5u*0.34u} ad={2.5u*0.34u} ps={2*(2.5u+0.34u)} pd={2*(2.5u+0.34u)} $ as XMND
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ rise not timed
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
+XMPD y d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
+.ends qmux_window
 
-* y = not(s and (a0 and k0 or a1 and k1 or a2 and k2 or a3 and k3)). Each
-* phase has its own branch of two devices on one node, so every phase sees
-* the same load and delay, and a phase whose ramp has ended (k low) can no
-* longer start the other capacitor after the turn changes. The turn (s)
-* pulls y up strongly once it falls, a weak device holds y up between
-* ramps, and reset pulls it up while no ramp runs.
-.subckt qmux_start s a0 k0 a1 k1 a2 k2 a3 k3 q r y vdd vss
-* in s: this capacitor's turn; in a0..a3: phase flip-flop outputs; in k0..k3: their end latches, low once ended; in q: this start, for the keeper; in r: reset, low active; out y: start, low active; supply vdd vss
-XMNS foot s vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ in series with every branch, twice their width
-XMNA0 y a0 mid0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ starts the ramp
-XMNK0 mid0 k0 foot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNA1 y a1 mid1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNK1 mid1 k1 foot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNA2 y a2 mid2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNK2 mid2 k2 foot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNA3 y a3 mid3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMNK3 mid3 k3 foot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNA0
-XMPS y s vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ releases y at the turn change, within the kill
-XMPQ y q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ weak keeper between ramps
-XMPR y r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
-.ends qmux_start
+* y = not(a and b and c), for the quadrant clock
+.subckt qmux_nand3 a b c y vdd vss
+* in a b c; out y; supply vdd vss
+XMNC y c m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ three in series, the phase edge arrives last
+XMNB m2 b m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNC
+XMNA m1 a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMNC
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ one register clock gate
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMPA
+.ends qmux_nand3
 
-* y = not(s and (f and r or c and a)), the kill latch of one capacitor. The
-* first comparator edge while its start is high sets it, which ends the start
-* one stage later. It holds until the turn (s) has changed and then no
-* longer touches this capacitor, so it never delays the other one.
-.subckt qmux_kill s f r c a y vdd vss
-* in s: this capacitor's turn; in f: latch feedback; in r: reset, low active; in c: comparator; in a: this start; out y: kill, low active; supply vdd vss
-XMNS y s mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ three in series on the comparator path
-XMNC mid c midc vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNS
-XMNA midc a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNS
-XMNF mid f midf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ hold path, not timed
-XMNR midf r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMNF
-XMPS y s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ releases the latch at the turn change
-XMPF y f midp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ not timed
-XMPR y r midp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMPF
-XMPC midp c vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMPF
-XMPA midp a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMPF
-.ends qmux_kill
+* Select latch of one phase, open while its phase is low. It holds during
+* the phase's high half, when the quadrant register may change the select.
+.subckt qmux_arm dn ck y vdd vss
+* in dn: quadrant select, low active; in ck: its phase; out y: select held for the next edge; supply vdd vss
+XMNC ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ local clock complement
+XMPC ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ twice XMNC
+XMNI latch ckn dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ open while the phase is low, fast for a step back
+XMPI latch ck dn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNI
+XMNY y latch vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ drives two window inputs and a clock gate
+XMPY y latch vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ twice XMNY
+XMNF latchfb y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMPF latchfb y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMNH latch ck latchfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
+XMPH latch ckn latchfb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNH
+.ends qmux_arm
 
-* y = not(a or k), the start output. The kill (k) ends the ramp in this
-* one stage.
-.subckt qmux_drive a k y vdd vss
-* in a: start, low active; in k: kill; out y: start to the ramp; supply vdd vss
-XMNA y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ holds the start low between ramps
-XMNK y k vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ ends the ramp
-XMPA y a mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ starts the ramp, two in series
-XMPK mid k vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA, held on before the edge
-.ends qmux_drive
+* y = not(a and b and c and d), the quadrant clock, and any window open
+.subckt qmux_nand4_clock a b c d y vdd vss
+* in a b c d; out y; supply vdd vss
+XMNA y a m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ four in series, fall not timed
+XMNB m1 b m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNA
+XMNC m2 c m3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNA
+XMND m3 d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNA
+XMPA y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ the timed rise, about 15 fF of register clocks
+XMPB y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMPA
+XMPD y d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMPA
+.ends qmux_nand4_clock
+
+* Start latch of one capacitor. A window (w0n..w3n low for the first quarter
+* period after a selected phase edge, on this capacitor's turn) sets it, and
+* the gated comparator edge (k) clears it. The window has closed before any
+* comparator edge, so the two never fight. The set devices pull the ramp
+* input up directly, one stage after the window opens. The other capacitor's
+* window (o) clears it too, which never acts in normal running but ends a
+* ramp whose comparator edge was lost, as after power-up.
+.subckt qmux_startlatch w0n w1n w2n w3n k o y vdd vss
+* in w0n..w3n: windows, low active; in k: gated edge; in o: other capacitor's window, high active; out y: start to the ramp; supply vdd vss
+XMP0 y w0n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ starts the ramp, about 90 fF of ramp input, gates and wiring
+XMP1 y w1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
+XMP2 y w2n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
+XMP3 y w3n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
+XMNK y k vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ ends the ramp
+XMNO y o vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ recovery, a quarter period long
+XMNI yn y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper inverter
+XMPI yn y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNI
+XMNW y yn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper, the set overcomes it
+XMPW y yn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper, the kill overcomes it
+.ends qmux_startlatch
+
+* y = not(c and (a or b)), the first-edge gate, low active. A comparator
+* edge while either start is high sets it, and it lets go once the start it
+* has cleared is low, whatever the comparator does by then. The comparator's
+* rise reaches y through one stage.
+.subckt qmux_firstedge c a b y vdd vss
+* in c: comparator; in a b: starts; out y: gated edge, low active; supply vdd vss
+XMNC y c mid vss sg13_lv_nmos w=6u l=0.13u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} $ two in series, about 30 fF of buffers
+XMNA mid a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMNC
+XMNB mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMNC
+XMPC y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ high between ramps
+XMPA m1 a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ two in series, end the pulse once the start clears
+XMPB y b m1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
+.ends qmux_firstedge
+
+* y = not(a or (b and c))
+.subckt qmux_aoi21 a b c y vdd vss
+* in a b c; out y; supply vdd vss
+XMNA y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives one strong inverter
+XMNB y b mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ two in series, doubled
+XMNC mid c vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNB
+XMPA midp a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ two in series, doubled
+XMPB y b midp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
+XMPC y c midp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
+.ends qmux_aoi21
+
+* Turn flip-flop, rising edge, no reset; larger than the register
+* flip-flops, since it must change well before the next window
+.subckt qmux_turnff d clk clkn q vdd vss
+* in d: data; in clk clkn: clock and its complement; out q; supply vdd vss
+XMNI master clkn d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ data settled long before the edge
+XMPI master clk d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMNI
+XMNM masterq master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives the slave gate
+XMPM masterq master vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ twice XMNM
+XMNF masterfb masterq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMPF masterfb masterq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMNH master clk masterfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
+XMPH master clkn masterfb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNH
+XMNS slave clk masterq vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ slave gate, the timed path
+XMPS slave clkn masterq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNS
+XMNQ q slave vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ drives three inverters
+XMPQ q slave vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ twice XMNQ
+XMNG slavefb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMPG slavefb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
+XMNK slave clkn slavefb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
+XMPK slave clk slavefb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNK
+.ends qmux_turnff
+
+* Kill driver, about 25 fF of start latches and turn clock
+.subckt qmux_inv_gate a y vdd vss
+* in a; out y; supply vdd vss
+XMN y a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ ends the kill before a step back starts
+XMP y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} $ twice the NMOS, the timed rise
+.ends qmux_inv_gate
 
 * Register flip-flop, rising edge, asynchronous clear (rst high, rstn low).
 * A clear while the clock is high reaches the master through its hold loop.
@@ -149,16 +176,16 @@ XMPK mid k vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps
 * in d: data; in clk clkn: clock and its complement; in rst rstn: reset, both polarities; out q; supply vdd vss
 XMNI master clkn d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ small clock load
 XMPI master clk d vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNI
-XMNMA masterq master mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ two in series
-XMNMR mid rstn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMNMA
-XMPMA masterq master vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ drives the slave gate only
+XMNMA masterq master mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ two in series
+XMNMR mid rstn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNMA
+XMPMA masterq master vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives the slave gate only
 XMPMR masterq rstn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
 XMNF masterfb masterq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
 XMPF masterfb masterq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
 XMNH master clk masterfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
 XMPH master clkn masterfb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNH
-XMNS slave clk masterq vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ slave gate, small clock load
-XMPS slave clkn masterq vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMNS
+XMNS slave clk masterq vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ slave gate, small clock load
+XMPS slave clkn masterq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNS
 XMPR slave rstn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ sets the slave at once on reset
 XMNQS q slave vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ drives a DAC input or a select and its wiring
 XMNQR q rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
@@ -176,16 +203,16 @@ XMPK slave clk slavefb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={
 * in d: data; in clk clkn: clock and its complement; in rst rstn: reset, both polarities; out q; supply vdd vss
 XMNI master clkn d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ small clock load
 XMPI master clk d vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNI
-XMNMA masterq master vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ drives the slave gate only
+XMNMA masterq master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives the slave gate only
 XMNMR masterq rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ reset only
-XMPMA masterq master mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ two in series
-XMPMR mid rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMPMA
+XMPMA masterq master mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ two in series
+XMPMR mid rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMPMA
 XMNF masterfb masterq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
 XMPF masterfb masterq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
 XMNH master clk masterfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
 XMPH master clkn masterfb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNH
-XMNS slave clk masterq vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ slave gate, small clock load
-XMPS slave clkn masterq vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ as XMNS
+XMNS slave clk masterq vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ slave gate, small clock load
+XMPS slave clkn masterq vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNS
 XMNR slave rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ clears the slave at once on reset
 XMNQS q slave qmid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ two in series
 XMNQR qmid rstn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ as XMNQS
@@ -197,44 +224,11 @@ XMNK slave clkn slavefb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad=
 XMPK slave clk slavefb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNK
 .ends qmux_dff_set
 
-* Phase flip-flop. The phase drives the slave's NMOS gate directly, so the
-* output rises one pass gate and one inverter after the phase edge, and the
-* local inverter gives every phase the same load. A clear while the phase is
-* high also clears the master through its hold loop, so the output stays low
-* when the clear ends. A clear while the phase is low leaves the master alone,
-* so it needs no time to recover before the next edge.
-.subckt qmux_phase_ff d ck clrn q vdd vss
-* in d: quadrant select; in ck: its phase; in clrn: clear, low active; out q: on; supply vdd vss
-XMNC ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ local clock complement
-XMPC ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ twice XMNC
-XMNI master ckn d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ data is settled long before the edge
-XMPI master ck d vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNI
-XMNMA masterq master mid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ two in series, pull the slave down through the pass gate
-XMNMR mid clrn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ as XMNMA
-XMNMK mid ckn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ keeps masterq the master's inverse while the phase is low
-XMPMA masterq master vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ not timed
-XMPMR masterq clrn masterclr vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ sets masterq on clear while the phase is high, with the slave
-XMPMK masterclr ckn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)} $ as XMPMR
-XMNF masterfb masterq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
-XMPF masterfb masterq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
-XMNH master ck masterfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
-XMPH master ckn masterfb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNH
-XMNS slave ck masterq vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as={1.2u*0.34u} ad={1.2u*0.34u} ps={2*(1.2u+0.34u)} pd={2*(1.2u+0.34u)} $ timed path, the phase edge opens it
-XMPS slave ckn masterq vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)} $ completes the pass gate
-XMPR slave clrn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as={3u*0.34u} ad={3u*0.34u} ps={2*(3u+0.34u)} pd={2*(3u+0.34u)} $ sets the slave on clear, over the pass gate while the phase is high
-XMNQ q slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ ends the output on clear
-XMPQ q slave vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ timed rise
-XMNG slavefb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
-XMPG slavefb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ feedback only
-XMNK slave ckn slavefb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ hold path, small clock load
-XMPK slave ck slavefb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} $ as XMNK
-.ends qmux_phase_ff
-
-* A ramp starts on a rising edge of the selected phase. Each phase clocks its
-* own flip-flop with that phase's select as data, so a select change while a
-* phase is high cannot make an edge or a runt, and every phase reaches the
-* starts through the same gates. The turn steers the ramp to capacitor A or B
-* and changes at the first comparator edge of each ramp.
+* A ramp starts on a rising edge of the selected phase. Each phase holds its
+* select in a latch while it is high, so a select change then cannot make an
+* edge or a runt, and every phase reaches the starts through the same gates.
+* The turn steers each ramp to capacitor A or B in turn, and the first
+* comparator edge of a ramp ends it.
 .subckt qmux ck0 ck90 ck180 ck270 code6 code5 code4 code3 code2 code1 code0 cmpout rst_n start_a start_b sel_a dac4 dac3 dac2 dac1 dac0 cmpgated vdd vss
 * in ck0..ck270: phases; in code6..code0: code; in cmpout: comparator; in rst_n: reset, low active; out start_a start_b: ramp starts; out sel_a: turn, high for A; out dac4..dac0: tap; out cmpgated: first comparator edge of each ramp; supply vdd vss
 
@@ -242,60 +236,60 @@ XMPK slave ck slavefb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as={0.3u*0.34u} ad={0
 XRSTN rst_n rst vdd vss qmux_inv_strong
 XRSTB rst rstb vdd vss qmux_inv_strong
 
-* Phase flip-flops and their end latches. A latch is set by the first
-* comparator edge while its flip-flop is on and clears that flip-flop alone,
-* so the clear never reaches the phase that starts the next ramp 750 ps after
-* a step back. The clear is released three stages after the flip-flop
-* output falls, once its master has been cleared too.
-XPHASE0 sel0 ck0 endn0 on0 vdd vss qmux_phase_ff
-XPHASE1 sel1 ck90 endn1 on1 vdd vss qmux_phase_ff
-XPHASE2 sel2 ck180 endn2 on2 vdd vss qmux_phase_ff
-XPHASE3 sel3 ck270 endn3 on3 vdd vss qmux_phase_ff
-XEDGE0 on0 ended0 cmpout rst latchn0 vdd vss qmux_edge
-XEDGE1 on1 ended1 cmpout rst latchn1 vdd vss qmux_edge
-XEDGE2 on2 ended2 cmpout rst latchn2 vdd vss qmux_edge
-XEDGE3 on3 ended3 cmpout rst latchn3 vdd vss qmux_edge
-XENDED0 latchn0 ended0 vdd vss qmux_inv_medium
-XCLEAR0 ended0 endn0 vdd vss qmux_inv_strong
-XENDED1 latchn1 ended1 vdd vss qmux_inv_medium
-XCLEAR1 ended1 endn1 vdd vss qmux_inv_strong
-XENDED2 latchn2 ended2 vdd vss qmux_inv_medium
-XCLEAR2 ended2 endn2 vdd vss qmux_inv_strong
-XENDED3 latchn3 ended3 vdd vss qmux_inv_medium
-XCLEAR3 ended3 endn3 vdd vss qmux_inv_strong
+* Phase windows
+* Each phase has a latch that holds its select while the phase is high, and
+* for each capacitor a window that opens at its rising edge, if selected,
+* and closes a quarter period later at the falling edge of the phase before
+* it. Reset leaves them running, so ramps go on at code 0 while the loop
+* settles.
+XARM0 seln0 ck0 arm0 vdd vss qmux_arm
+XARM1 seln1 ck90 arm1 vdd vss qmux_arm
+XARM2 seln2 ck180 arm2 vdd vss qmux_arm
+XARM3 seln3 ck270 arm3 vdd vss qmux_arm
+XWINDOWA0 nexta arm0 ck270 ck0 windowa0 vdd vss qmux_window
+XWINDOWA1 nexta arm1 ck0 ck90 windowa1 vdd vss qmux_window
+XWINDOWA2 nexta arm2 ck90 ck180 windowa2 vdd vss qmux_window
+XWINDOWA3 nexta arm3 ck180 ck270 windowa3 vdd vss qmux_window
+XWINDOWB0 nextb arm0 ck270 ck0 windowb0 vdd vss qmux_window
+XWINDOWB1 nextb arm1 ck0 ck90 windowb1 vdd vss qmux_window
+XWINDOWB2 nextb arm2 ck90 ck180 windowb2 vdd vss qmux_window
+XWINDOWB3 nextb arm3 ck180 ck270 windowb3 vdd vss qmux_window
 
-* first-edge gate
-XGATE endn0 endn1 endn2 endn3 gated vdd vss qmux_nand4
-XGATEN gated gatedn vdd vss qmux_inv_strong
+* Starts
+* The gated edge clears the running start.
+XSETTINGA windowa0 windowa1 windowa2 windowa3 settinga vdd vss qmux_nand4_clock
+XSETTINGB windowb0 windowb1 windowb2 windowb3 settingb vdd vss qmux_nand4_clock
+XSTARTA windowa0 windowa1 windowa2 windowa3 gated settingb start_a vdd vss qmux_startlatch
+XSTARTB windowb0 windowb1 windowb2 windowb3 gated settinga start_b vdd vss qmux_startlatch
+
+* First-edge gate
+XGATE cmpout start_a start_b gatedn vdd vss qmux_firstedge
+XGATED gatedn gated vdd vss qmux_inv_gate
 XGATEO gatedn cmpgated vdd vss qmux_inv_strong
 
-* Turn flip-flop, a set-reset latch between the two kill latches. The kill
-* of an A ramp turns to B and the kill of a B ramp turns to A, three stages
-* after the comparator edge, which leaves the ramp's hand-over the most time
-* before a step back. The ended phase has left both start gates by then.
-XTURNA killa selb sel_a vdd vss qmux_nor2_strong
-XTURNB killb sel_a rst selb vdd vss qmux_nor3
+* Register clock, the gated edge
+XHCLK gatedn hclk vdd vss qmux_inv_strong
+XHCLKN hclk hclkn vdd vss qmux_inv_strong
 
-* Each kill latch lets go only once the other side of the turn latch has
-* followed, so the latch holds before the kill that set it ends.
-XHOLDA selb holda vdd vss qmux_inv
-XHOLDB sel_a holdb vdd vss qmux_inv
-
-* starts
-XSTARTAN sel_a on0 endn0 on1 endn1 on2 endn2 on3 endn3 start_a rstb startan vdd vss qmux_start
-XSTARTBN selb on0 endn0 on1 endn1 on2 endn2 on3 endn3 start_b rstb startbn vdd vss qmux_start
-XKILLAN holda killa rstb cmpout start_a killan vdd vss qmux_kill
-XKILLBN holdb killb rstb cmpout start_b killbn vdd vss qmux_kill
-XKILLA killan killa vdd vss qmux_inv_medium
-XKILLB killbn killb vdd vss qmux_inv_medium
-XSTARTA startan killa start_a vdd vss qmux_drive
-XSTARTB startbn killb start_b vdd vss qmux_drive
+* Turn
+* The turn flip-flop changes on the quadrant clock, once the window that
+* started the ramp has closed, so the next window finds it settled whatever
+* the comparator delay. sel_a, which moves CIN in the ramp, follows the
+* running start, and the turn once no ramp runs. A dummy gives start_b the
+* same load as start_a.
+XTURN turnd qclk qclkn turn vdd vss qmux_turnff
+XTURND turn turnd vdd vss qmux_inv_medium
+XNEXTA turnd nexta vdd vss qmux_inv_strong
+XNEXTB turn nextb vdd vss qmux_inv_strong
+XSTARTAI start_a start_an vdd vss qmux_inv
+XSTARTBI start_b start_bn vdd vss qmux_inv
+XSELN start_a start_bn nexta sel_a_n vdd vss qmux_aoi21
+XSELDUMMY start_b vss vss sel_dummy vdd vss qmux_aoi21
+XSELO sel_a_n sel_a vdd vss qmux_inv_strong
 
 * Holding register and tap register, clocked together from the gated edge.
 * The tap register takes H through two small inverters, which keeps its hold
 * time clear of H's own change on the same edge.
-XHCLK gatedn hclk vdd vss qmux_inv_strong
-XHCLKN hclk hclkn vdd vss qmux_inv_strong
 XHOLD0 code0 hclk hclkn rst rstb hold0 vdd vss qmux_dff
 XHOLD1 code1 hclk hclkn rst rstb hold1 vdd vss qmux_dff
 XHOLD2 code2 hclk hclkn rst rstb hold2 vdd vss qmux_dff
@@ -320,14 +314,14 @@ XTAP3 tapd3 hclk hclkn rst rstb dac3 vdd vss qmux_dff
 XTAP4 tapd4 hclk hclkn rst rstb dac4 vdd vss qmux_dff
 
 * Quadrant register. It is clocked by the next phase's rising edge, 250 ps
-* into the ramp of the phase that is on, so the select changes at a fixed
-* time after the phase edge whatever the comparator delay, and H is sampled
-* before the gated edge can change it.
-XQTERM0 on0 ck90 qtermn0 vdd vss qmux_nand2
-XQTERM1 on1 ck180 qtermn1 vdd vss qmux_nand2
-XQTERM2 on2 ck270 qtermn2 vdd vss qmux_nand2
-XQTERM3 on3 ck0 qtermn3 vdd vss qmux_nand2
-XQCLK qtermn0 qtermn1 qtermn2 qtermn3 qclk vdd vss qmux_nand4
+* after the selected phase edge, so the select changes at a fixed time after
+* the phase edge whatever the comparator delay, and H is sampled before the
+* gated edge can change it.
+XQTERM0 arm0 ck0 ck90 qtermn0 vdd vss qmux_nand3
+XQTERM1 arm1 ck90 ck180 qtermn1 vdd vss qmux_nand3
+XQTERM2 arm2 ck180 ck270 qtermn2 vdd vss qmux_nand3
+XQTERM3 arm3 ck270 ck0 qtermn3 vdd vss qmux_nand3
+XQCLK qtermn0 qtermn1 qtermn2 qtermn3 qclk vdd vss qmux_nand4_clock
 XQCLKN qclk qclkn vdd vss qmux_inv_medium
 
 * Target quadrant from H, and the next select. A target opposite the
@@ -339,10 +333,10 @@ XTARGET0 hold6 hold5 target0 vdd vss qmux_nor2
 XTARGET1 hold6 holdn5 target1 vdd vss qmux_nor2
 XTARGET2 holdn6 hold5 target2 vdd vss qmux_nor2
 XTARGET3 holdn6 holdn5 target3 vdd vss qmux_nor2
-XSELN0 sel0 seln0 vdd vss qmux_inv
-XSELN1 sel1 seln1 vdd vss qmux_inv
-XSELN2 sel2 seln2 vdd vss qmux_inv
-XSELN3 sel3 seln3 vdd vss qmux_inv
+XSELN0 sel0 seln0 vdd vss qmux_inv_medium
+XSELN1 sel1 seln1 vdd vss qmux_inv_medium
+XSELN2 sel2 seln2 vdd vss qmux_inv_medium
+XSELN3 sel3 seln3 vdd vss qmux_inv_medium
 XNEXTN0 target0 seln2 sel3 target1 nextn0 vdd vss qmux_aoi22
 XNEXTN1 target1 seln3 sel0 target2 nextn1 vdd vss qmux_aoi22
 XNEXTN2 target2 seln0 sel1 target3 nextn2 vdd vss qmux_aoi22
@@ -361,22 +355,23 @@ CWSTARTA start_a vss 5f $ route to the ramp
 CWSTARTB start_b vss 5f $ route to the ramp
 CWSELA sel_a vss 5f $ route to the ramp
 CWGATE cmpgated vss 3f $ route to the divider
+CWGATED gated vss 3f $ to both start latches
 CWCMP cmpout vss 3f $ comparator to the gates
 CWHCLK hclk vss 4f $ across both registers
 CWHCLKN hclkn vss 4f $ across both registers
 CWQCLK qclk vss 2f $ across the quadrant register
-CWON0 on0 vss 2f $ phase flip-flop to the gates
-CWON1 on1 vss 2f $ phase flip-flop to the gates
-CWON2 on2 vss 2f $ phase flip-flop to the gates
-CWON3 on3 vss 2f $ phase flip-flop to the gates
-CWEND0 endn0 vss 2f $ end latch to the gates
-CWEND1 endn1 vss 2f $ end latch to the gates
-CWEND2 endn2 vss 2f $ end latch to the gates
-CWEND3 endn3 vss 2f $ end latch to the gates
-CWSEL0 sel0 vss 2f $ register to phase flip-flop
-CWSEL1 sel1 vss 2f $ register to phase flip-flop
-CWSEL2 sel2 vss 2f $ register to phase flip-flop
-CWSEL3 sel3 vss 2f $ register to phase flip-flop
+CWWINDOWA0 windowa0 vss 2f $ window to the start latch
+CWWINDOWB0 windowb0 vss 2f $ window to the start latch
+CWWINDOWA1 windowa1 vss 2f $ window to the start latch
+CWWINDOWB1 windowb1 vss 2f $ window to the start latch
+CWWINDOWA2 windowa2 vss 2f $ window to the start latch
+CWWINDOWB2 windowb2 vss 2f $ window to the start latch
+CWWINDOWA3 windowa3 vss 2f $ window to the start latch
+CWWINDOWB3 windowb3 vss 2f $ window to the start latch
+CWSEL0 sel0 vss 2f $ register to select latch
+CWSEL1 sel1 vss 2f $ register to select latch
+CWSEL2 sel2 vss 2f $ register to select latch
+CWSEL3 sel3 vss 2f $ register to select latch
 CWDAC0 dac0 vss 5f $ route to the DAC
 CWDAC1 dac1 vss 5f $ route to the DAC
 CWDAC2 dac2 vss 5f $ route to the DAC

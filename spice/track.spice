@@ -39,25 +39,29 @@ XCf5 sc vss cap_cmim w=14.1u l=14.1u $ C_B unit
 XCf6 sc vss cap_cmim w=14.1u l=14.1u $ C_B unit
 
 * Regulation
-* The switched node carries a sawtooth of over 0.1 V at f/8, more than the input pair
-* handles linearly. This low-pass keeps the opamp regulating the true average.
-XRi sense sensef vss rppd w=0.5u l=50u b=0 $ about 26 kohm
-XCi sensef vss cap_cmim w=14.1u l=14.1u $ 300 fF, a 20 MHz pole
+* The opamp senses the held sample of the switched node, which carries no ripple once the
+* loop has settled, so the input pair never sees the sawtooth of over 0.1 V on the switched node.
+XRi sense sensef vss rppd w=1u l=7.6u b=0 $ about 2 kohm, keeps the hold switch edges off the input pair
 Xop sensef vfb pg vdd vss opamp
 
 * Reference source and its copies, 12 uA units
 * Each unit has its own source resistor so that the resistors, not the thresholds, set the ratios.
-XMm1 sc pg s1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source, unit 1 of 4, 12 uA at 0.5 V source-gate
-XMm2 sc pg s2 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
-XMm3 sc pg s3 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
-XMm4 sc pg s4 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
+* The cascodes keep the sawtooth on the switched node off pg through the gate-drain capacitance.
+XMm1 sd1 pg s1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source, unit 1 of 4, 12 uA at 0.5 V source-gate
+XMm2 sd2 pg s2 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
+XMm3 sd3 pg s3 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
+XMm4 sd4 pg s4 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ regulated source
+XMk1 sc vss sd1 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode, its gate at ground leaves the source device 0.2 V at 1.08 V
+XMk2 sc vss sd2 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode
+XMk3 sc vss sd3 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode
+XMk4 sc vss sd4 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode
 XRm1 vdd s1 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRm2 vdd s2 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRm3 vdd s3 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRm4 vdd s4 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 
 * Mirror filter
-XRf pg pgf vss rppd w=0.5u l=100u b=0 $ about 50 kohm, with XCg1 and XCg2 a pole near 5 MHz
+XRf pg pgf vss rppd w=0.5u l=20u b=0 $ about 10 kohm, with XCg1 and XCg2 a pole near 25 MHz against the held-sample spikes on pg
 XCg1 pgf vdd cap_cmim w=14.1u l=14.1u $ mirror filter unit, to the source rail
 XCg2 pgf vdd cap_cmim w=14.1u l=14.1u $ mirror filter unit
 
@@ -121,6 +125,19 @@ XMp1_n late1 phi1b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XMp2_p late2 phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch gate driver
 XMp2_n late2 phi2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch gate driver
 
+* Sample of the switched node
+* The held node takes the switched node while C_BIAS is joined to it and passes it on to the
+* opamp while C_BIAS discharges, so the opamp regulates the level that sets the charge.
+XH1 sc late1 held vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sample switch, settles the hold capacitor within the phase
+XHd1 held phi1b held vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half-size dummy, cancels XH1 injection
+XH2 held late2 sample vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ transfer switch
+XHd2 sample phi2b sample vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half-size dummy, cancels XH2 injection
+* The hold capacitor is a pair of NMOS gates, in inversion at V_FB. MIM units on this node,
+* which floats between the two phases, left the operating point unsolvable at ss_cold.
+XCh1 vss held vss vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ hold gate, about 200 fF, four times the opamp input for a small in-loop pole
+XCh2 vss held vss vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ hold gate
+Cws sample vss 10f
+
 * Switched capacitor
 XS1 sc late1 top vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 300 ohm, settles 1.2 pF within the phase
 XS2 top late2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ discharge switch, same size
@@ -134,20 +151,21 @@ XCb4 top vss cap_cmim w=14.1u l=14.1u $ C_BIAS unit
 
 * Replica of the ramp's non-MIM load, four times
 * Each group copies what one capacitor carries while it runs, with CIN joined to it. The
-* switch channels that conduct on the ramp node cannot conduct on this low node, so the trim
-* takes them up with the rest.
-XRr top vdd vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=4 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reset switch drain, held off
-XRk top vdd top vdd sg13_lv_pmos w=8u l=0.13u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reset charge dummy
+* switch channels that conduct on the ramp node cannot conduct on this low node. The opamp
+* regulates the level that sets the charge, so the ratio needs no trim at tt; a trim capacitor
+* goes here once the extracted netlist gives the ratio.
+XRr top vdd vref vdd sg13_lv_pmos w=72u l=0.13u ng=6 m=4 as=14.28p ad=12.24p ps=87.16u pd=74.56u $ reset switch drain, held off
+XRn vref vss top vss sg13_lv_nmos w=12u l=0.13u ng=2 m=4 as=2.04p ad=4.08p ps=12.68u pd=25.36u $ reset NMOS source, held off
+XRk top vdd top vdd sg13_lv_pmos w=36u l=0.13u ng=4 m=4 as=8.16p ad=6.12p ps=54.72u pd=37.36u $ reset charge dummy
 XRs top vss vss vss sg13_lv_nmos w=16u l=0.3u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain
 XRtn top vdd top vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ CIN gate NMOS, conducting
 XRtp top vdd top top sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ CIN gate PMOS, both sides and its own well
 XRon top vss vss vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ other side's CIN gate NMOS, open
 XRop top vdd vref vdd sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ other side's CIN gate PMOS, open
-XRp top vdd vref vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=4 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ CIN precharge switch, open
+XRp top vdd vref vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ CIN precharge switch, open
 XRc vss top vss vss sg13_lv_nmos w=8u l=0.3u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate
 Cwt top vss 60f
-XCt top vss cap_cmim w=12u l=12u $ ratio trim, about 220 fF, for a swing near 200 mV at tt
 
 * Reference current and bias mirrors
-Xbias sc sc vfb nbias ncasc ncomp idelay vdd vss track_bias
+Xbias sample sc vfb nbias ncasc ncomp idelay vdd vss track_bias
 .ends track

@@ -34,15 +34,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Select path too long for a forward step.** With the register clock taken through two inverters and one more on the quadrant select, cmpout to select took 366 ps and missed the old phase's next edge on a forward step at code 31, which gave an extra ramp and then a lost edge. The register now takes its clocks straight from the gate node, the quadrant flip-flops have their own clock driver, and quadrant 0 uses a flip-flop with set so that reset gives code 0 with no extra inverter.
 
-**Two capacitors and the code pipeline.** The multiplexer now starts ramps on C_A and C_B in turn. Each phase has its own end latch, set by the first comparator edge while its flip-flop is on, which clears only that flip-flop, so a clear never reaches the phase that starts the next ramp after a step back. Each capacitor has a kill latch that ends its start within three stages, and the turn is a set-reset latch between the two kill latches, so sel_a changes about three stages after the comparator edge. Toggling the turn on the fall of the running start, as first planned, would change sel_a after a step-back start at these gate speeds. The holding register and the tap register share a clock from the gated edge, with two inverters of hold delay on the tap inputs, and the one-hot quadrant register is clocked by the next phase's rising edge and moves one quadrant forward when the code asks for the opposite quadrant. Figures below are from the clock bench (`signoff sim bench/blocks.toml clock`, design only) and its deck run directly in ngspice with the ss_cold models.
+**Two capacitors and the code pipeline, first cut.** The first two-capacitor multiplexer kept one phase flip-flop a phase, cleared after the comparator edge by an end latch, with kill latches a capacitor and a turn latch between them. In its clock bench at tt it stopped after about seven ramps. Its start path took 200 to 230 ps, and the clear of a flip-flop, from the comparator edge to its release, took about 250 ps at tt, so after a crossing near tap 31 the clear still held at the same phase's next edge. Its quadrant register could also sample its next-state logic while that settled and fall to all zeros, after which no phase fired and the quadrant clock never came again. The block was redrawn as below.
 
-**End latch stuck half-way at ss_cold.** The latch node carried the whole clear net and could not latch within a short comparator pulse. A light latch node now drives the clear net through a buffer.
+**Phase windows instead of phase flip-flops.** Each phase now has a select latch, open while its phase is low, and for each capacitor a four-input window gate of the turn, the latched select, the phase before and the phase itself. The window opens at the selected rising edge and closes a quarter period later, when the phase before falls, and it sets that capacitor's start latch through one PMOS a phase, so the start follows the phase edge by two stages. The gated comparator edge clears the start latch. The window has closed before the earliest comparator edge, so set and clear never overlap and nothing has to be released between two edges. In a scratch deck of the multiplexer with the four converters, ideal ramps and a comparator stand-in (tt, not kept in the project) the start follows the phase edge by 136 ps at every phase and on both capacitors, within 0.2 ps.
 
-**Turn too slow.** Taken from the fall of the running start, the turn changed 364 ps after the comparator edge at tt. The set-reset latch between the kill latches brings it to about 185 ps.
+**Turn too late for the next window.** Clocked by the gated edge, the turn flip-flop changed about 260 ps after it, and above code 23 the new turn reached the window gates after the next phase edge, so one window started both capacitors. The turn now changes on the quadrant clock, 250 ps after the selected edge, when the window that started the ramp has closed. sel_a, which moves CIN in the ramp, follows the running start and takes the turn once no ramp runs, two stages after the start falls.
 
-**Start delay far above its target.** From the phase edge to the start, the phase flip-flop, the start gate and the output stage take 45 to 80 ps each with their loads, about 200 to 230 ps at tt and 330 ps at ss_cold against a target of about 50 ps. From the comparator edge to the release of the clear is about 250 ps at tt and 400 ps at ss_cold, so after a crossing near tap 30 or 31 the clear still holds at the same phase's next edge and that ramp is lost. Open.
+**Charge sharing onto the idle start.** With the turn device in series above the four window devices, the node between them floated high on the idle capacitor's side and lifted its start to 0.16 V at every window. The turn now enters each window gate, and each window drives one PMOS.
 
-**Quadrant register left empty.** After a late cycle the quadrant register sampled its next-state logic while that was still settling after the holding register changed, and all four selects went to zero. With no select set no phase flip-flop fires, so the quadrant clock, taken from the running phase, never comes again, and the block stops after about seven ramps at tt. The register needs a fallback to quadrant 0 when no select is set, and its sample must be timed against the settled next-state logic, not against the holding register's clock. Open.
+**Unequal start loads.** start_a drove one more gate than start_b, and the two capacitors started 3.5 ps apart. A dummy gate on start_b balances them.
+
+**Both starts high at power-up.** The operating point was found with both start latches set and both ramps at the bottom, where no comparator edge comes to clear them. Each start now also clears the other, which never acts in normal running but ends a ramp whose comparator edge was lost.
+
+**Late start on a step back.** A step back needs the earlier phase's select latched before that phase rises 750 ps after the current edge. The select changed about 470 ps after the edge and a slow fallback gate and small latch took 170 ps more, so the start came 2 to 12 ps late. The fallback to quadrant 0 when no select was set was removed (reset sets quadrant 0 and the next-state logic keeps one select), the register flip-flops and the select latch were made larger, and the step-back start is now 1 to 2 ps late in the scratch deck at tt. The gated pulse now ends as soon as the start it cleared is low, so it no longer reaches the window of a step back.
 
 **DAC output above VREF.** In the clock bench VDAC rose to 1.06 V, above the 1.00 V reference, about 450 ps after a slow (about 300 ps) rise of dac0 from the register, and the comparator stand-in fired with no ramp running. The cause is not known yet. Open, listed in `signoff/pending`.
 
@@ -85,6 +89,24 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 **Hand-over too slow for code 31.** The first hand-over chain of six inverters with added load gave the precharge about 100 ps and joined CIN to the next capacitor about 300 ps after the turn changed, so after a code-31 ramp the next capacitor was joined to a CIN still 30 to 60 mV below VREF about 50 ps before its start, and took up to 20 mV from it. The chain is now two stages shorter, the gate drivers are twice as strong, and the precharge holds CIN at VREF whenever neither capacitor ramps. After code 0 the next capacitor now starts within 1.6 mV of VREF, but after code 31 it still starts 12 to 19 mV low, partly because of the next item. Open.
 
 **VREF pulled down by the reset of the old capacitor.** Returning a capacitor from about 0.45 V to VREF through its 16 µm switch draws about 165 fC from VREF over several hundred picoseconds, and behind the 10 Ω source VREF sags by about 17 mV and is still about 17 mV low when the next ramp starts after a code-31 ramp. A 3.8 pF local reservoir instead of 0.95 pF changed little, because the current lasts longer than the reservoir's 57 ps time constant, and a 48 µm reset switch, which would finish the reset early, slowed the start buffers so much that the hand-over no longer finished before the start. The start level then depends on the previous code. The reset charge must either be finished well before the next start or be drawn from another rail. Open.
+
+**Reset switch too weak for the next start.** The 16 µm reset behaved like about 300 Ω with a time constant near 100 ps, and its milliampere through the 10 Ω source held VREF 35 to 45 mV low for a few hundred picoseconds. Each capacitor now has a 72 µm PMOS and a 12 µm NMOS from VREF on their own drive chain, apart from the steering drive, and the NMOS takes the low part of the return one stage early. In the scratch deck at tt the next capacitor then starts 1.0 to 1.2 mV below VREF after code 31 and within 0.5 mV after code 0. The ramp draws 1.06 mA from VDD in that deck, against 0.34 mA before, which is far above its budget.
+
+**Charge cancel refilled from VREF.** A dummy gated one stage ahead of its switch turned on while the switch still conducted and took its charge from VREF, so the switch's kick of about 60 mV stayed on the capacitor. Each dummy is now gated from its own switch's gate signal, one stage after it.
+
+**Precharge and hand-over order.** With sel_a able to change before the running start fell, CIN near 0.48 V was joined to the next capacitor before it was precharged. Each side is now cut one stage after its own ramp ends, CIN is precharged whenever both starts are low or both sides are open, and the new side closes only once the old side's gate is open and the old start is low.
+
+**Slopes of A and B 2.3% apart.** The precharge switch turned off about 100 ps after the start, through a drive whose series pull-down was ordered differently for A and B, so it fought each ramp differently. One 12 µm series pull-up pair a side fixed it (0.35% apart after code 0 in the scratch deck).
+
+**Comparator recovery at ss_cold.** The second stage's tail falls to about 0.05 V between ramps at ss_cold and must recover before the crossing, and the output logic, with o1 driving about 16 µm of gate, took about 240 ps from the fall of x to the rearmed output. The preamplifier loads were halved in width, the second-stage tail raised and its mirror narrowed, the output released by a NOR one gate after o1 rises, and the reset pull-down switched on one gate after the edge at 0.8 of the mirror current (at 0.97 it pulled x to the inverter threshold during a long hold). In the comparator bench the delay is 276, 346 and 204 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 282, 199 and 315 ps, and the change across the window −1.4, 0.4 and −0.5 ps, for about 460 µA at tt. The margin at ss_cold (250 ps) and the change at tt (1.2 ps) are still missed. A longer tail device fixed the 1.4-fold excess of tail current at tt but starved the second stage at ss_cold, and the input pair drawn as two fingers raised the noise by 8%.
+
+## Tracking loop
+
+**Slow start-up.** The mirror filter capacitors go to VDD, so pgf started at VDD and had to cover 0.54 V with a 30 ns time constant while the loop crossed over at 2.7 MHz, and the slope took about 210 ns to settle to 0.1% at tt. The mirror filter is now 10 kΩ (pole near 25 MHz) and the loop crosses over near 11 MHz.
+
+**Ripple on the mirror gate.** Most of 18 mV peak to peak on pg was the sawtooth of the switched node coupled through the gate-drain capacitance of the regulated source. A cascode with its gate at ground now sits between each source and the switched node.
+
+**Sensing the sample, not the average.** Every speed-up of the loop raised the ripple on the copies while the opamp sensed the filtered sawtooth. The opamp now senses a sample of the switched node taken at the end of φ1, the level that sets the charge, held on two NMOS gates. That raised the current by about 13%, since the average sat about 40 mV above that level, so the 220 fF ratio trim was removed. A MIM hold capacitor on the floating held node left the operating point unsolvable at ss_cold. From power-up the track alone settles to 0.1% in about 160, 153 and 204 ns at tt, ss_cold and ff_hot (scratch deck of the track with an ideal load), with phase margins of 69.5, 79.6 and 61.1 degrees in the loop bench. The opamp winds up while the switched and held nodes charge, which gives an overshoot of 20 to 29% near 50 ns and the tail at ff_hot. Open against the 150 ns target.
 
 ## On-time generator
 
