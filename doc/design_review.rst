@@ -189,7 +189,7 @@ circuit's measured delays.
      - serious
      - CIN is cut from the old capacitor at the edge, precharged to VREF by its own switch,
        then connected break before make to the next capacitor while its reset still holds it.
-     - Built, not yet shown. ``ramp`` prints the next capacitor's level at its start after code 0 and after code 31 at every corner (-20.0 mV after code 31 at tt, open); ``pi`` (dnl_lsb) not yet
+     - Built, not yet shown. ``ramp`` prints the next capacitor's level at its start after code 0 and after code 31 at every corner (-2.9 mV after code 31 and +0.4 mV after code 0 at tt, against 0.5 mV, open); ``pi`` (dnl_lsb)
    * - S2
      - A jump of -32 from a high tap at ss_cold fires the old edge late and hands over into
        a running ramp, about 3 LSB early, with 77 to 197 ps of recovery against 250 ps.
@@ -211,8 +211,9 @@ circuit's measured delays.
        start flip-flop can go metastable and start a runt ramp.
      - serious
      - The quadrant register moves at most one quadrant a cycle, so only the neighbouring
-       phases' flip-flops see a data change, at 250 and 750 ps.
-     - Built, not yet shown. The clock block bench applies a +64 load; its run stops after about seven ramps at tt, open
+       phases see a select change, at 250 and 750 ps. Each phase now holds its select in a
+       latch while it is high, and its window opens only at its own rising edge.
+     - Built, not yet shown. The clock block bench applies a +64 load but has not been run on the redrawn multiplexer; the code-load case is not built
    * - S5
      - pi at ss_cold needs about 518 ns (43 minutes) and a 600 ns walk about 50 minutes, each
        beyond the CI aim.
@@ -226,7 +227,7 @@ circuit's measured delays.
      - minor
      - Kept as a target. The row is ``ramp.settle_ns`` (1000 ns), and pi no longer waits for
        start-up from zero.
-     - ``ramp`` (settle_ns), no figure yet at tt (the two capacitors' slopes differ by about 2.3%)
+     - ``ramp`` (settle_ns): 225.3 ns at tt
    * - N2
      - The port table gave sar_cal only trim[4:0], so the half-step had nothing to act on.
      - minor
@@ -237,4 +238,4 @@ circuit's measured delays.
        capacitors, and the 8-cycle average hides them.
      - minor
      - The odd-even difference is measured at OUT, which covers every source.
-     - ``pi`` (alternation_ps) not yet; ``ramp`` prints the swing of each capacitor (186.6 and 190.9 mV at tt)
+     - ``pi`` (alternation_ps); ``ramp`` prints the swing of each capacitor (184.1 and 185.1 mV at tt)

@@ -117,6 +117,10 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     set saved "v(ckip) v(ckin) v(out) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
     append saved " v(xdut.start_a) v(xdut.start_b) v(xdut.xcore.cin)"
     lappend lines "" ".save $saved i(vvdd) i(vvref)"
+    # A 1 Tohm shunt on every node gives the tracking loop's hold node, which floats between its
+    # two sample switches, a path to ground; without it the operating point failed at tt for
+    # some starting codes.
+    lappend lines ".option rshunt=1e12"
     lappend lines ".tran 10p $stop 0 $maxStep"
     lappend lines ".control"
     lappend lines "run"

@@ -27,7 +27,7 @@ The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF 
 
 ### Quadrant select and code timing
 
-Four identical flip-flops, each clocked by its own phase with its quadrant's select bit as data, start the ramp on the capacitor whose turn it is. Because a flip-flop only responds to its phase's rising edge, a change of quadrant can never give a start a runt or an extra edge. The first comparator edge of a ramp ends it, changes the turn and is passed on as cmpgated; later comparator edges in the same cycle are ignored.
+Each phase holds its quadrant's select bit in a latch while the phase is high, and opens a window from its rising edge, if selected, to the fall of the phase before it a quarter period later. The window sets the start latch of the capacitor whose turn it is, so a change of quadrant can never give a start a runt or an extra edge. The first comparator edge of a ramp clears its start and is passed on as cmpgated; the window has closed by then, so later comparator edges in the same cycle find no start to clear. The turn changes on the quadrant clock, a quarter period after the selected edge.
 
 The code path is a pipeline with a latency of two output cycles. A holding register takes CODE shortly after each comparator edge, the quadrant register takes its two top bits at a fixed delay after the next ramp starts, and the tap register takes its five low bits at the following comparator edge, so tap and quadrant from one CODE sample act on the same ramp. The quadrant register moves at most one quadrant a cycle. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
 
@@ -48,7 +48,7 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 | Block | Function | Notes |
 |---|---|---|
 | `cml2cmos` | one CML-to-CMOS phase, four with inputs swapped | NMOS pair, PMOS mirror, rppd tail, two inverters; no bias from the tracking loop |
-| `qmux` | phase flip-flops, turn flip-flop, first-edge gate, code pipeline | every register resets to code 0 and turn A with RST_N |
+| `qmux` | select latches, phase windows, start latches, turn flip-flop, first-edge gate, code pipeline | the code registers reset to code 0 with RST_N; ramps go on during reset |
 | `dac` | 5.3 kΩ string of 160 equal rppd units from VREF, predecoded 8:1 then 4:1 PMOS tree | folded tap order in odd groups; direct switches for taps 0 and 31; tap 0 at 0.950·VREF, V_FB at 0.32·VREF |
 | `opamp` | two-stage Miller opamp of the tracking loop | PMOS input, L = 2 µm, own rppd bias |
 | `track` | /8 non-overlapping SC clock, /4 lclk, C_BIAS with replica, filter, bias mirrors | one dummy divider input on each of ck90, ck180, ck270; a current copy (`idelay`) for the delay line |
