@@ -22,17 +22,17 @@ The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `d
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. No figure comes from an extracted layout or from the real-number model, which is not built yet. Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The two-capacitor circuit does not yet run one ramp a cycle as a whole: in `signoff run` it starts no ramp during reset and one every 2 ns after release, its multiplexer stops starting ramps after about seven cycles in its block bench, and after a code-31 ramp the next capacitor starts 20.0 mV (tt) and 9.1 mV (ff_hot) below VREF in the ramp bench. The whole-circuit rows (DNL, duty, power, function) therefore have no figure yet.
+The whole circuit now runs one ramp a cycle on alternating capacitors at tt, and its tracking loop settles before reset release, but after release the slope seen at the comparator input rises with the code, most likely because the hand-over to the next capacitor comes after its start once the crossing before it is late. pi and walk therefore give no figures yet (see `signoff/pending` and the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 184.7 to 190.7 mV | no figure (cycles skipped) | 187.6 to 193.4 mV, one sample without a figure | ramp | open |
-| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure (A and B slopes 2.3% apart) | no figure | 347.3 ns | ramp | open |
-| Tracking-loop phase margin | ≥ 55° | 77.2° | 79.5° | 72.3° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.69 ps | 0.66 ps | 0.68 ps | noise | within the stretch limit |
+| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 182.2 to 187.6 mV | no figure | 179.1 to 182.8 mV | ramp | open |
+| Start-up, supply to slope within 1% (nominal) | ≤ 1000 ns | 225.3 ns | no figure | 115.3 ns | ramp | open |
+| Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.67 ps | 0.80 ps | noise | within the stretch limit |
 | DNL, duty, power, function | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. The swing ranges are from the `signoff run` of `.ci/run` on this schematic, with the nominal run and 8 fixed-seed mismatch samples at each corner; the other figures are from `signoff sim signoff/cuari.toml BENCH --corner C --samples 0`, which that run repeats.
+Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit f3e3bc8, with the nominal run and 8 fixed-seed mismatch samples at each corner for the ramp bench.
 
 ## Using it
 

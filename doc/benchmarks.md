@@ -6,14 +6,14 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 
 | Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
 |---|---|---|---|---|---|
-| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 281 to 402 s (ss_cold), 412 to 495 s (tt), 404 to 584 s (ff_hot) | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
+| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 403 to 481 s (ss_cold), 567 to 622 s (tt), 670 to 774 s (ff_hot), mismatch samples | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
 | loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
 | noise | DAC, frozen ramp and comparator, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
 | ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | 412 s (tt), 427 s (ss_cold), 619 s (ff_hot) of wall time | 3 | the `signoff run` below |
 | pi | whole circuit with the logic in d_cosim | 354 ns | 37 to 47 min of wall time on a fully loaded machine | 3 | the `signoff run` below |
 | walk | whole circuit with the logic in d_cosim | 334 ns | 31 min of wall time | 1 | the `signoff run` below |
 
-The run below is `.ci/run` on a clean clone of this schematic with an empty HOME, which ended SIGNOFF OPEN after 65 minutes on eight cores (3897 s for the specification's rows). pi and walk stop early in that run, because the multiplexer starts no ramp during reset and the benches then have no ramp to show the loop settled. The ramp bench alone costs about 200 CPU-minutes in CI, because the tracking loop needs about 210 ns to settle to 1% at tt and 347 ns at ff_hot and the bench must show that from power-up. With pi and walk at 6 to 8 s of CPU a simulated ns on a loaded machine, CI needs about 380 CPU-minutes against its budget of 200, which is listed in `signoff/pending`. On a machine with two cores it would not finish within CI's 120 minutes. A loop that settles within about 150 ns at every corner would bring the ramp bench to about 200 ns.
+The run below is `.ci/run` on a clean clone of commit f3e3bc8 with an empty HOME; its wall time and verdict are given at the end of this section. The ramp bench alone costs about 270 CPU-minutes in CI, 27 runs of 400 ns at 7 to 13 CPU-minutes each, because its core now carries the 72 µm reset switches and their drivers. pi and walk took about 55 CPU-minutes each at tt in `signoff sim` on this schematic, about 9 s of CPU a simulated ns. CI therefore needs well over its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
 
 ## Design benches outside sign-off
 

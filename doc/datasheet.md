@@ -59,39 +59,39 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 
 ## Results
 
-Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, made by `signoff sim signoff/cuari.toml BENCH --corner C --samples 0` on this schematic, except the swing ranges, which are from the `signoff run` of `.ci/run` with 8 fixed-seed mismatch samples a corner. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
+Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, in the `signoff run` of `.ci/run` on a clean clone of commit f3e3bc8, with 8 fixed-seed mismatch samples a corner for the ramp bench. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 184.7 to 190.7 mV | no figure | 187.6 to 193.4 mV, one sample without a figure | ramp | open |
-| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 347.3 ns | ramp | open |
-| Tracking-loop phase margin | ≥ 55° | 77.2° | 79.5° | 72.3° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.69 ps | 0.66 ps | 0.68 ps | noise | within the stretch limit |
-| Duty after calibration, on-time bench | 47 to 53% | 49.0% | 61.0% | 50.7% | ontime | open at ss_cold |
-| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 43.8% | 45.2% | 50.5% | ontime | open |
-| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 39.6% | 44.0% | 45.6% | ontime | open |
+| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 182.2 to 187.6 mV | no figure | 179.1 to 182.8 mV | ramp | open |
+| Start-up, supply to slope within 1% (nominal) | ≤ 1000 ns | 225.3 ns | no figure | 115.3 ns | ramp | open |
+| Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.67 ps | 0.80 ps | noise | within the stretch limit |
+| Duty after calibration, on-time bench | 47 to 53% | 49.5% | 47.7% | 51.3% | ontime | search ends at code 0 at ss_cold |
+| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 44.3% | 43.3% | 48.2% | ontime | open |
+| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 37.6% | 34.4% | 43.5% | ontime | open |
 | DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-The calibrated trim code is 11 of 31 at tt, 0 at ss_cold and 27 at ff_hot, with a step of 7.6, 7.1 and 14.8 ps at T/2.
+The calibrated trim code is 21 of 31 at tt, 0 at ss_cold and 26 at ff_hot, with a step of 10.6, 7.9 and 21.6 ps at T/2.
 
 Block figures from the ramp bench (nominal sample):
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| t1, start rising to CIN at 0.952·VREF | | 171.4 ps | 249.6 ps | 186.1 ps |
-| comparator delay at the threshold | ≤ 350 ps at ss_cold | 263.0 ps | 364.4 ps | 193.8 ps |
-| swing of C_A and C_B | equal | 186.6 and 190.9 mV | no figure | 190.9 and 190.9 mV |
-| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -20.0 mV | +2.4 mV | -9.1 mV |
-| next capacitor at its start, after code 0 | within 0.5 mV of VREF | -0.7 mV | +1.1 mV | +0.9 mV |
-| core current from VDD | | 1108 µA | 694 µA | 1208 µA |
-| core current from VREF | | 532 µA | 442 µA | 519 µA |
+| t1, start rising to CIN at 0.952·VREF | | 160.4 ps | 234.2 ps | no figure |
+| comparator delay at the threshold | ≤ 350 ps at ss_cold | 263.1 ps | 386.8 ps | no figure |
+| swing of C_A and C_B | equal | 184.1 and 185.1 mV | no figure | 180.9 and 181.2 mV |
+| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -2.9 mV | +0.8 mV | -7.8 mV |
+| next capacitor at its start, after code 0 | within 0.5 mV of VREF | +0.4 mV | -4.1 mV | -0.1 mV |
+| core current from VDD | | 2013 µA | 1145 µA | 2252 µA |
+| core current from VREF | | 576 µA | 509 µA | 563 µA |
 
-At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose the next start, so the ss_cold column mixes ramps of both kinds and its swing has no figure.
+At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose starts, so the ss_cold column mixes ramps of both kinds and its swing has no figure. At ff_hot the bench printed no t1 or comparator delay for the nominal sample.
 
 ## Known limitations
 
-- The new multiplexer stops starting ramps after about seven cycles in its clock bench at tt, because its quadrant register can fall to all zeros, and its start path takes 200 to 230 ps against about 50 ps. The whole circuit does not yet run one ramp a cycle.
-- After a code-31 ramp the next capacitor starts up to 20.0 mV below VREF at tt (ramp bench), partly because the old capacitor's reset pulls VREF down behind its 10 Ω source, so the start level depends on the previous code.
-- At tt capacitor B ramps about 2.3% faster than A, which shows as an alternation between odd and even cycles and keeps the start-up figure from being taken.
-- The comparator takes 364 ps at ss_cold in the ramp bench and 357 ps in its own design bench, against its 350 ps budget; its recovery margin there is 101 ps against 250 ps, and at ff_hot its delay changes by 3.7 ps across the window against 1.2 ps (`signoff sim bench/blocks.toml comp`).
-- The on-time generator's tracked starve current does not cover the corners (the search ends at code 0 at ss_cold) and its supply compensation is too weak.
+- After reset release the slope seen at the comparator input rises with the code in the whole circuit (0.73 mV/ps at code 0 to 1.35 mV/ps near code 64 at tt), most likely because the hand-over joins CIN to the next capacitor after its start once the crossing before it is late, so the whole-circuit benches give no figures yet. At ff_hot some codes lose output edges, and at ss_cold the whole circuit's operating point failed.
+- After a code-31 ramp the next capacitor starts 2.9 mV (tt) and 7.8 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
+- The core draws about 2.0 mA from VDD at tt, mostly in the 72 µm reset switches of the ramp and their drivers, so the power row is not expected to be met.
+- The comparator takes 387 ps at ss_cold in the ramp bench and 346 ps in its own design bench, against its 350 ps budget; its recovery margin there is 199 ps against 250 ps, and at tt its delay changes by 1.4 ps across the window against 1.2 ps (`signoff sim bench/blocks.toml comp`).
+- The on-time generator's search ends at code 0 at ss_cold and its supply compensation is too weak.

@@ -152,9 +152,11 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 
 **OUT slower than the input clock.** In the first whole-circuit runs OUT rose every 1.1 to 2.2 ns after calibration instead of every 1 ns (about 1.5 ns at tt and 2 ns at ss_cold), at every code, while each block worked in its own bench. The suspected cause is the loop through the comparator: the phase multiplexer holds cksel low and keeps its first-edge gate closed until cmpout falls, and cmpout falls only once RAMP has been reset and the comparator has recovered. With t1 near 150 ps, a comparator delay near 250 ps and a recovery of up to 480 ps at tt, the next ramp cannot start at the next phase edge. The ramp bench, whose cksel does not wait for cmpout to fall, ran at every cycle. A first try at a fix, which ended the gated pulse and the hold of cksel with the fixed-width clear pulse of the phase flip-flops instead of the fall of cmpout, stopped cksel in the clock bench at tt and was not kept. The comparator's recovery must shrink in any case.
 
-**No ramp during reset, and one ramp every two periods.** In the first `signoff run` of the two-capacitor circuit the multiplexer started no ramp while RST_N was low, so pi and walk found no ramp before reset release from which to show the loop settled, and gave no figures. After release it started one ramp every 2 ns at tt and ff_hot and every 2 to 3 ns at ss_cold, since each ramp's late clear or its quadrant register cost the following edge (see the multiplexer's notes above). The redrawn multiplexer keeps starting ramps at code 0 during reset and starts one a cycle (whole-circuit deck of the pi bench cut to 12 ns, tt).
+**No ramp during reset, and one ramp every two periods.** In the first `signoff run` of the two-capacitor circuit the multiplexer started no ramp while RST_N was low, so pi and walk found no ramp before reset release from which to show the loop settled, and gave no figures. After release it started one ramp every 2 ns at tt and ff_hot and every 2 to 3 ns at ss_cold, since each ramp's late clear or its quadrant register cost the following edge (see the multiplexer's notes above). The redrawn multiplexer keeps starting ramps at code 0 during reset and starts one a cycle (whole-circuit deck of the walk bench cut to 12 ns, tt).
 
 **Both ramps stuck at power-up.** The operating point of the whole circuit came out with one start high, its capacitor at ground and no comparator edge to clear it, and the first recovery path, each start clearing the other, left both starts at mid-rail for several nanoseconds against 80 fF of ramp input. Each capacitor's window now clears the other capacitor's start for a quarter period.
 
-**Operating point failed at tt.** The tracking loop's hold node floats between its two sample switches, and the whole-circuit operating point at tt failed for the starting code of pi though not for that of the walk. The whole-circuit decks now put a 1 TΩ shunt on every node.
+**Operating point failed at tt.** The tracking loop's hold node floats between its two sample switches, and the whole-circuit operating point at tt failed for the starting code of pi though not for that of the walk. The whole-circuit decks now put a 1 TΩ shunt on every node, which fixed pi at tt, but in the next `signoff run` the operating point of pi failed at ss_cold instead. Open: the whole-circuit decks need an operating point that does not depend on the corner, for example a start from typed conditions on every state node.
+
+**Hand-over late after a late crossing.** In the `signoff run` of commit f3e3bc8, pi at tt ran one ramp a cycle and the loop settled before release (0.730 mV/ps on CIN between 0.945 and 0.845·VREF from about 60 ns), but after release the slope seen on CIN rose with the code, to 0.79 mV/ps near codes 15 and 16 and 1.35 mV/ps near codes 63 and 64. The likely cause is that CIN joins the next capacitor after that capacitor has started and jumps down by the part of the ramp it missed: the ramp closes the next side only once the old start has fallen and sel_a has moved, and in the whole circuit the old start falls about 130 ps after the comparator edge (multiplexer scratch deck), against 60 ps in the ramp bench's stand-in. This has not been confirmed on the node waveforms yet. pi stops at its loop check, which compares the slope at release with the final one (37.6% apart). Open: the next side must close as soon as the old start falls, or the old ramp must end sooner.
 
