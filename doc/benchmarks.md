@@ -13,7 +13,7 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 | pi | whole circuit with the logic in d_cosim | 354 ns | 37 to 47 min of wall time on a fully loaded machine | 3 | the `signoff run` below |
 | walk | whole circuit with the logic in d_cosim | 334 ns | 31 min of wall time | 1 | the `signoff run` below |
 
-The run below is `.ci/run` on a clean clone of commit f3e3bc8 with an empty HOME; its wall time and verdict are given at the end of this section. The ramp bench alone costs about 270 CPU-minutes in CI, 27 runs of 400 ns at 7 to 13 CPU-minutes each, because its core now carries the 72 µm reset switches and their drivers. pi and walk took about 55 CPU-minutes each at tt in `signoff sim` on this schematic, about 9 s of CPU a simulated ns. CI therefore needs well over its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
+The run below is `.ci/run` on a clean clone of commit f3e3bc8 with an empty HOME; it ended SIGNOFF OPEN with exit 0 after 6053 s (101 minutes) on eight cores, with pi and walk stopping at their loop check. The ramp bench alone costs about 270 CPU-minutes in CI, 27 runs of 400 ns at 7 to 13 CPU-minutes each, because its core now carries the 72 µm reset switches and their drivers. pi and walk took about 55 CPU-minutes each at tt in `signoff sim` on this schematic, about 9 s of CPU a simulated ns. CI therefore needs well over its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
 
 ## Design benches outside sign-off
 
