@@ -102,6 +102,8 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 
 ## Tracking loop
 
+Settling figures in this section are from a scratch deck of the track block with an ideal load, which is not kept in the project; the phase margins are from the loop bench. They are design steps, not sign-off figures.
+
 **Slow start-up.** The mirror filter capacitors go to VDD, so pgf started at VDD and had to cover 0.54 V with a 30 ns time constant while the loop crossed over at 2.7 MHz, and the slope took about 210 ns to settle to 0.1% at tt. The mirror filter is now 10 kΩ (pole near 25 MHz) and the loop crosses over near 11 MHz.
 
 **Ripple on the mirror gate.** Most of 18 mV peak to peak on pg was the sawtooth of the switched node coupled through the gate-drain capacitance of the regulated source. A cascode with its gate at ground now sits between each source and the switched node.
