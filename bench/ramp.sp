@@ -54,38 +54,42 @@ rck180 c180 ck180 100
 rck270 c270 ck270 100
 
 * Multiplexer stand-in
-* Each ck0 rise starts a ramp 50 ps later on the capacitor whose turn it is, the first cmpout
-* rise ends it 60 ps later, and the turn changes 60 ps after the running start falls. The turn
-* starts low, so B ramps first.
-aclocks [ck0 cmpout] [ck0_d cmpout_d] threshold
+* Each ck0 rise starts a ramp 190 ps later on the capacitor whose turn it is, as the
+* multiplexer does at tt, the first cmpout rise ends the running ramp 60 ps later, and the turn
+* changes 60 ps after each ck90 rise, a quarter period after the start. Each capacitor has its
+* own run flip-flop, so the clear of a late crossing never ends the next ramp. The turn starts
+* low, so B ramps first.
+aclocks [ck0 cmpout ck90] [ck0_d cmpout_d ck90_d] threshold
 .model threshold adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
 aone one high
 .model high d_pullup(load=0)
-* The clear is a 20 ps pulse from the rising edge of cmpout, so a late comparator pulse does
-* not hold the run flip-flop in reset over the next ck0 edge.
+* The clear is an 80 ps pulse from the rising edge of cmpout, longer than the gate delays,
+* which drop shorter pulses.
 acmplate cmpout_d cmpout_late_n edgedelay
-.model edgedelay d_inverter(rise_delay=20p fall_delay=20p)
+.model edgedelay d_inverter(rise_delay=80p fall_delay=80p)
 aclear [cmpout_d cmpout_late_n] edge_clear clearpath
 .model clearpath d_and(rise_delay=60p fall_delay=60p)
-* A ramp still running at the next ck0 edge is ended there. During start-up the comparator
-* can pass its threshold before its bias is up and then gives no edge at all.
-astale run ck0_d NULL NULL stale NULL staleflop
-.model staleflop d_dff(clk_delay=10p rise_delay=1p fall_delay=1p ic=0)
-aclearall [edge_clear stale] clear anyclear
+* A ramp still running 150 ps after the next ck0 edge, where the multiplexer's next window
+* clears it, is ended there by a 20 ps pulse, which is over before the next start. During
+* start-up the comparator can pass its threshold before its bias is up and then gives no edge.
+ackstale ck0_d ck0_stale lateclock
+.model lateclock d_buffer(rise_delay=150p fall_delay=150p)
+astalelate ck0_stale ck0_stale_late_n staledelay
+.model staledelay d_inverter(rise_delay=20p fall_delay=20p)
+astale [ck0_stale ck0_stale_late_n] stale_pulse pulsegate
+.model pulsegate d_and(rise_delay=1p fall_delay=1p)
+aclearany [edge_clear stale_pulse] clear anyclear
 .model anyclear d_or(rise_delay=1p fall_delay=1p)
-arun one ck0_d NULL clear run NULL runflop
-.model runflop d_dff(clk_delay=50p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
-arunn run run_n invert
-.model invert d_inverter(rise_delay=1p fall_delay=1p)
-aturn one run_n NULL NULL turn NULL turnflop
+aturn one ck90_d NULL NULL turn NULL turnflop
 .model turnflop d_tff(clk_delay=60p rise_delay=1p fall_delay=1p ic=0)
 aturnn turn turn_n invert
-* The capacitor is chosen when its ramp starts, so the turn may change while a ramp ends.
-aside turn run NULL NULL side side_n sideflop
-.model sideflop d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
-arunb [run side] start_a_d gate
-arunb2 [run side_n] start_b_d gate
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+aenda [clear start_a_d] clear_a gate
+aendb [clear start_b_d] clear_b gate
 .model gate d_and(rise_delay=1p fall_delay=1p)
+aruna turn ck0_d NULL clear_a start_a_d NULL runflop
+arunb turn_n ck0_d NULL clear_b start_b_d NULL runflop
+.model runflop d_dff(clk_delay=190p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 adrive [start_a_d start_b_d turn] [start_a_n start_b_n sel_a_n] drive
 .model drive dac_bridge(out_low=0 out_high=1 t_rise=30p t_fall=30p)
 estart_a sa 0 start_a_n 0 {vdd}

@@ -19,7 +19,8 @@ namespace eval whole {
     variable settleLow 0.845
     variable settleTolerance 0.001
     # Loop filter and mirror nodes start from their settled tt values at every corner, so
-    # the run does not repeat the start-up that the ramp bench shows from zero.
+    # the run does not repeat the start-up that the ramp bench shows from zero. The ramp's
+    # hand-over, a latch, starts with both sides open.
     variable loopStart {
         xdut.xcore.xtrack.sc 0.32
         xdut.xcore.xtrack.held 0.32
@@ -27,6 +28,8 @@ namespace eval whole {
         xdut.xcore.xtrack.xbias.sensef 0.32
         xdut.xcore.xtrack.xbias.pg {vdd-0.757}
         xdut.xcore.xtrack.xbias.pgf {vdd-0.757}
+        xdut.xcore.xramp.link_a 0
+        xdut.xcore.xramp.link_b 0
     }
 }
 
@@ -117,11 +120,9 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     set saved "v(ckip) v(ckin) v(out) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
     append saved " v(xdut.start_a) v(xdut.start_b) v(xdut.xcore.cin)"
     lappend lines "" ".save $saved i(vvdd) i(vvref)"
-    # A 1 Tohm shunt on every node gives the tracking loop's hold node, which floats between its
-    # two sample switches, a path to ground; without it the operating point failed at tt for
-    # some starting codes.
-    lappend lines ".option rshunt=1e12"
-    lappend lines ".tran 10p $stop 0 $maxStep"
+    # The run starts from the typed conditions above and zero on every other node instead of
+    # an operating point, which failed at ss_cold and, without a shunt on every node, at tt.
+    lappend lines ".tran 10p $stop 0 $maxStep uic"
     lappend lines ".control"
     lappend lines "run"
     lappend lines "meas tran idd avg i(vvdd) from=$powerFrom to=$powerTo"
@@ -262,6 +263,11 @@ proc whole::run {sequence skip average release} {
     set deck [whole::deck $folder [deck::environment SIGNOFF_HEADER] [deck::environment SIGNOFF_NETLIST] \
         $includes $release $stop $measureFrom $measureTo]
 
+    # ngspice runs on when d_cosim cannot load its library, with the logic's outputs held low.
+    set library [file join $root build cosim sar_cal_cosim.so]
+    if {![file exists $library]} {
+        error "whole: the calibration logic library $library is missing (make cosim)"
+    }
     cd $folder
     lassign [deck::simulate $folder $deck] log seconds
     cd $root

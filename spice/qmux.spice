@@ -97,23 +97,25 @@ XMPD y d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={
 
 * Start latch of one capacitor. A window (w0n..w3n low for the first quarter
 * period after a selected phase edge, on this capacitor's turn) sets it, and
-* the gated comparator edge (k) clears it. The window has closed before any
-* comparator edge, so the two never fight. The set devices pull the ramp
+* the gated comparator edge (k) clears it once the turn has passed to the
+* other capacitor (idle). A late comparator edge of the other ramp therefore
+* never fights the next start. The set devices pull the ramp
 * input up directly, one stage after the window opens. The other capacitor's
 * window (o) clears it too, which never acts in normal running but ends a
 * ramp whose comparator edge was lost, as after power-up.
-.subckt qmux_startlatch w0n w1n w2n w3n k o y vdd vss
-* in w0n..w3n: windows, low active; in k: gated edge; in o: other capacitor's window, high active; out y: start to the ramp; supply vdd vss
-XMP0 y w0n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ starts the ramp, about 90 fF of ramp input, gates and wiring
-XMP1 y w1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
-XMP2 y w2n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
-XMP3 y w3n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)} $ as XMP0
-XMNK y k vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ ends the ramp
+.subckt qmux_startlatch w0n w1n w2n w3n k idle o y vdd vss
+* in w0n..w3n: windows, low active; in k: gated edge; in idle: turn at the other capacitor; in o: other capacitor's window, high active; out y: start to the ramp; supply vdd vss
+XMP0 y w0n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={6u*0.34u} ps={2*(12u+0.68u)} pd={2*(6u+0.34u)} $ starts the ramp, about 90 fF of ramp input, gates and wiring
+XMP1 y w1n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={6u*0.34u} ps={2*(12u+0.68u)} pd={2*(6u+0.34u)} $ as XMP0
+XMP2 y w2n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={6u*0.34u} ps={2*(12u+0.68u)} pd={2*(6u+0.34u)} $ as XMP0
+XMP3 y w3n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={6u*0.34u} ps={2*(12u+0.68u)} pd={2*(6u+0.34u)} $ as XMP0
+XMNK y k kill vss sg13_lv_nmos w=12u l=0.13u ng=1 as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+0.34u)} pd={2*(12u+0.34u)} $ two in series, tripled, ends the ramp quickly
+XMNL kill idle vss vss sg13_lv_nmos w=12u l=0.13u ng=1 as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+0.34u)} pd={2*(12u+0.34u)} $ as XMNK, off on this capacitor's turn
 XMNO y o vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ recovery, a quarter period long
-XMNI yn y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper inverter
-XMPI yn y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNI
+XMNI yn y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ keeper inverter, its low threshold catches a start that the window has only half set
+XMPI yn y vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ as XMNI
 XMNW y yn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper, the set overcomes it
-XMPW y yn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} $ keeper, the kill overcomes it
+XMPW y yn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ keeper, completes a start after its window closes
 .ends qmux_startlatch
 
 * y = not(c and (a or b)), the first-edge gate, low active. A comparator
@@ -129,17 +131,6 @@ XMPC y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={
 XMPA m1 a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ two in series, end the pulse once the start clears
 XMPB y b m1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
 .ends qmux_firstedge
-
-* y = not(a or (b and c))
-.subckt qmux_aoi21 a b c y vdd vss
-* in a b c; out y; supply vdd vss
-XMNA y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ drives one strong inverter
-XMNB y b mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ two in series, doubled
-XMNC mid c vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)} $ as XMNB
-XMPA midp a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ two in series, doubled
-XMPB y b midp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
-XMPC y c midp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} $ as XMPA
-.ends qmux_aoi21
 
 * Turn flip-flop, rising edge, no reset; larger than the register
 * flip-flops, since it must change well before the next window
@@ -259,8 +250,8 @@ XWINDOWB3 nextb arm3 ck180 ck270 windowb3 vdd vss qmux_window
 * The gated edge clears the running start.
 XSETTINGA windowa0 windowa1 windowa2 windowa3 settinga vdd vss qmux_nand4_clock
 XSETTINGB windowb0 windowb1 windowb2 windowb3 settingb vdd vss qmux_nand4_clock
-XSTARTA windowa0 windowa1 windowa2 windowa3 gated settingb start_a vdd vss qmux_startlatch
-XSTARTB windowb0 windowb1 windowb2 windowb3 gated settinga start_b vdd vss qmux_startlatch
+XSTARTA windowa0 windowa1 windowa2 windowa3 gated nextb settingb start_a vdd vss qmux_startlatch
+XSTARTB windowb0 windowb1 windowb2 windowb3 gated nexta settinga start_b vdd vss qmux_startlatch
 
 * First-edge gate
 XGATE cmpout start_a start_b gatedn vdd vss qmux_firstedge
@@ -274,18 +265,12 @@ XHCLKN hclk hclkn vdd vss qmux_inv_strong
 * Turn
 * The turn flip-flop changes on the quadrant clock, once the window that
 * started the ramp has closed, so the next window finds it settled whatever
-* the comparator delay. sel_a, which moves CIN in the ramp, follows the
-* running start, and the turn once no ramp runs. A dummy gives start_b the
-* same load as start_a.
+* the comparator delay. sel_a carries the turn to the ramp's hand-over.
 XTURN turnd qclk qclkn turn vdd vss qmux_turnff
 XTURND turn turnd vdd vss qmux_inv_medium
 XNEXTA turnd nexta vdd vss qmux_inv_strong
 XNEXTB turn nextb vdd vss qmux_inv_strong
-XSTARTAI start_a start_an vdd vss qmux_inv
-XSTARTBI start_b start_bn vdd vss qmux_inv
-XSELN start_a start_bn nexta sel_a_n vdd vss qmux_aoi21
-XSELDUMMY start_b vss vss sel_dummy vdd vss qmux_aoi21
-XSELO sel_a_n sel_a vdd vss qmux_inv_strong
+XSELO turnd sel_a vdd vss qmux_inv_strong
 
 * Holding register and tap register, clocked together from the gated edge.
 * The tap register takes H through two small inverters, which keeps its hold

@@ -8,22 +8,34 @@ XMia_p start_an start_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72
 XMia_n start_an start_a vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ about 80 fF of steering, dummy and hand-over gates
 XMib_p start_bn start_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
 XMib_n start_bn start_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ same as side A
-XMir_pa reset_an start_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ reset path apart from the steering path, about 70 fF of switch and driver gates
-XMir_na reset_an start_a vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ fast rise turns the NMOS switch on as the ramp ends
+XMir_pa reset_an start_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ reset path apart from the steering path, fast rise closes the switches as the ramp ends
+XMir_na reset_an start_a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ small, the opening at the start is slow on purpose
 XMir_pb reset_bn start_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
-XMir_nb reset_bn start_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ same as side A
+XMir_nb reset_bn start_b vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same as side A
 
 * Dummy steering drive, high while the capacitor ramps
-XMra_p reset_a start_an vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ turns the dummy gate group over one stage after the capacitor gate
-XMra_n reset_a start_an vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMra_p
-XMrb_p reset_b start_bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ same as side A
-XMrb_n reset_b start_bn vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+* Like the capacitor gate, the dummy lets go only once the side is closed, so the sink keeps its
+* path while a late side closes.
+XMra_p1 reset_a start_an ra vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ two in series, turns the dummy gate group over one stage after the capacitor gate
+XMra_p2 ra link_an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ as XMra_p1, side A closed
+XMra_n1 reset_a start_an vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMra_p1
+XMra_n2 reset_a link_an vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMra_p2
+XMrb_p1 reset_b start_bn rb vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
+XMrb_p2 rb link_bn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
+XMrb_n1 reset_b start_bn vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+XMrb_n2 reset_b link_bn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
 
 * Reset switch drive, high while the capacitor ramps
-XMqa_p hold_a reset_an vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ opens the 72 um switch at the start
-XMqa_n hold_a reset_an vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ closes the 72 um switch soon after the ramp ends
-XMqb_p hold_b reset_bn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ same as side A
-XMqb_n hold_b reset_bn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+* The switch opens only once the side is closed too. Closing the CIN gates pulls about 20 fC
+* of channel charge, which the closed switch must supply, not a floating capacitor.
+XMqa_p1 hold_a reset_an qa vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ two in series, opens the 72 um switch at the start, slower than it closes
+XMqa_p2 qa link_an vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ as XMqa_p1, and only once side A is closed
+XMqa_n2 hold_a link_an vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the switch closed while side A is open
+XMqa_n hold_a reset_an vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ closes the 72 um switch fast after the ramp ends
+XMqb_p1 hold_b reset_bn qb vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ same as side A
+XMqb_p2 qb link_bn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ same as side A
+XMqb_n2 hold_b link_bn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
+XMqb_n hold_b reset_bn vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ same as side A
 
 * Steering gates from VREF
 * The steering inverters run from vref, so the common source sits a gate voltage below VREF
@@ -31,11 +43,17 @@ XMqb_n hold_b reset_bn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p
 * the dummy gate switches one stage after the capacitor gates, so at every change one device
 * already conducts before the other lets go. The capacitor gate must be fully up before the
 * dummy gate falls, or the common source dips and the sink drain takes a few hundred
-* picoseconds to recover, which bends the start of the ramp.
-XMsa_p steer_a start_an vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ fast rise starts the ramp
-XMsa_n steer_a start_an vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slower fall than rise, the dummy takes over first
-XMsb_p steer_b start_bn vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
-XMsb_n steer_b start_bn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
+* picoseconds to recover, which bends the start of the ramp. A capacitor gate rises only once
+* its side is closed, so a ramp never leaves VREF before CIN has joined it, even after a lost
+* comparator edge.
+XMsa_p1 steer_a start_an sa vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ two in series, fast rise starts the ramp
+XMsa_p2 sa link_an vref vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ as XMsa_p1, and only once side A is closed
+XMsa_n1 steer_a start_an vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slower fall than rise, the dummy takes over first
+XMsa_n2 steer_a link_an vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMsa_n1
+XMsb_p1 steer_b start_bn sb vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ same as side A
+XMsb_p2 sb link_bn vref vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ same as side A
+XMsb_n1 steer_b start_bn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
+XMsb_n2 steer_b link_bn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as side A
 XMsd_pa1 steer_mid1 reset_a vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two in series, fast rise at the end of a ramp
 XMsd_pb1 steer_d reset_b steer_mid1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XMsd_pa1
 XMsd_pb2 steer_mid2 reset_b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ the same stack with the order swapped, so A and B see the same gate
@@ -45,8 +63,9 @@ XMsd_nb steer_d reset_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8
 
 * Reset switches, on while the start is low
 * The old capacitor must be back at VREF, and its reset current gone from VREF, before the
-* other capacitor starts, about 200 ps after the comparator edge of code 31 at tt. The NMOS
-* takes the low part of the return one stage early, and the PMOS settles the rest.
+* other capacitor starts, which after code 31 is only about 300 ps after its start falls at
+* tt. The switch drive is therefore fast to close and slow to open, and the NMOS takes the
+* low part of the return one stage early, while the PMOS settles the rest.
 XMreset_a cap_a hold_a vref vdd sg13_lv_pmos w=72u l=0.13u ng=6 as=14.28p ad=12.24p ps=87.16u pd=74.56u $ about 60 ohm near VREF, a time constant near 30 ps on the ramp node
 XMresetn_a vref reset_an cap_a vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=4.08p ps=12.68u pd=25.36u $ strong below 0.7 V, nearly off at VREF so its opening kick is small
 XMreset_b cap_b hold_b vref vdd sg13_lv_pmos w=72u l=0.13u ng=6 as=14.28p ad=12.24p ps=87.16u pd=74.56u $ same as side A
@@ -81,75 +100,71 @@ XCb cap_b vss cap_cmim w=14.1u l=14.1u $ C_B, same unit as C_A
 XCd rampb vss cap_cmim w=14.1u l=14.1u $ RAMPB dummy unit
 
 * Hand-over
-* A side is cut as soon as its own ramp ends or the turn leaves it, whichever comes first, and
-* the next side closes once the turn has reached it, the old side is open and the old start is
-* low. CIN is precharged to VREF whenever both starts are low or both sides are open, so it
-* reaches the next capacitor at VREF in either order of sel_a and the end of the ramp, and the
-* two capacitors are never joined.
-XMh1_p turn_n sel_a vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ turn, inverted, side B logic
-XMh1_n turn_n sel_a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ turn, inverted, side B logic
+* A side is closed while its own ramp runs, or on its turn once the other side's ramp has
+* ended, and it is opened by the other side's ramp unless it is its own fresh start. That is
+* the majority of its start, the other start inverted and its turn, and a side closes only
+* once the other is opening. After a comparator edge the old side opens two stages after its
+* start falls and the next side closes a stage later, while its capacitor is still held at
+* VREF by its reset switch. sel_a changes a quarter period after each start, so it has
+* settled long before the comparator edge. A start on its turn takes CIN even from a ramp
+* whose comparator edge was lost, and that ramp then waits for it (see the drivers above).
+XMh1_p turn_n sel_a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ turn for side B
+XMh1_n turn_n sel_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turn for side B
 
-* Ramp flags, high from the start of a side's ramp until the other side closes
-* Each flag is a dynamic node that need hold only from the end of the ramp until the other
-* side closes, a few hundred picoseconds. A weak pull-down clears it at power-up.
-XMua_p1 done_a start_an ua vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sets the flag while ramp A runs
-XMua_p2 ua turn_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ only on side A's turn, so the clear never fights it
-XMua_n done_a link_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the flag once side B has closed, after side A is cut
-XMua_k done_a vdd vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ about 1 uA, holds the flag for over a nanosecond
-XMub_p1 done_b start_bn ub vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
-XMub_p2 ub sel_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
-XMub_n done_b link_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as side A
-XMub_k done_b vdd vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ same as side A
-
-* Gate enables
-* enable_an is low for sel_a, side B open and start_b low. Waiting for the other side's gate
-* PMOS to open keeps the two capacitors apart when sel_a and the end of the ramp come close
-* together.
-XMga_p1 enable_an sel_a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cuts side A when the turn leaves it
-XMga_p2 enable_an link_bn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds side A open while side B is closed
-XMga_p3 enable_an start_bn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds side A open while B ramps
-XMga_n1 enable_an sel_a ga1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ series pull-down, tripled, the turn last and nearest the output
-XMga_n2 ga1 link_bn ga2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ series pull-down, tripled
-XMga_n3 ga2 start_bn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ series pull-down, tripled
-XMgb_p1 enable_bn turn_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
-XMgb_p2 enable_bn link_an vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
-XMgb_p3 enable_bn start_an vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as side A
-XMgb_n1 enable_bn turn_n gb1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as side A
-XMgb_n2 gb1 link_an gb2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as side A
-XMgb_n3 gb2 start_an vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as side A
+* Gate enables, enable_an = not(maj(start_a, start_bn, sel_a) and enable_bn)
+* The two enables form a set-reset latch, so a side closes one stage after the other side's
+* enable has risen and one stage after that side's gate has opened.
+XMea_n1 enable_an start_a ea1 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two in series, ramp A running
+XMea_n2 ea1 start_bn ga vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ with ramp B not running
+XMea_n3 ea1 sel_a ga vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ or on its turn
+XMea_n4 enable_an start_bn ea2 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two in series, the timed close
+XMea_n5 ea2 sel_a ga vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ on its turn once ramp B has ended
+XMea_p1 enable_an start_a ea3 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ two in series, quadrupled, the timed open at the end of ramp A
+XMea_p2 ea3 start_bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ mirror of XMea_n2
+XMea_p3 ea3 sel_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ as XMea_p1
+XMea_p4 enable_an start_bn ea4 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ two in series, opens side A when ramp B starts off its turn
+XMea_p5 ea4 sel_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ as XMea_p4
+XMea_n6 ga enable_bn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=4.08p ps=12.68u pd=25.36u $ side B open first, break before make
+XMea_p6 enable_an enable_bn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds side A open while side B is closed
+XMeb_n1 enable_bn start_b eb1 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
+XMeb_n2 eb1 start_an gb vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
+XMeb_n3 eb1 turn_n gb vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
+XMeb_n4 enable_bn start_an eb2 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
+XMeb_n5 eb2 turn_n gb vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
+XMeb_p1 enable_bn start_b eb3 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+XMeb_p2 eb3 start_an vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+XMeb_p3 eb3 turn_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+XMeb_p4 enable_bn start_an eb4 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+XMeb_p5 eb4 turn_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
+XMeb_n6 gb enable_an vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=4.08p ps=12.68u pd=25.36u $ same as side A
+XMeb_p6 enable_bn enable_an vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
 
 * Gate drive
-* link_a is high while enable_an is low, unless ramp A has ended, which cuts side A one stage
-* after start_an without waiting for the turn. link_an then drives the 24 um gate PMOS, whose
-* gate takes about 50 fF.
-XMla_p1 link_a enable_an la vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ series pull-up, closes side A
-XMla_p2 la start_an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ series pull-up, ramp A running
-XMla_p3 la done_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ series pull-up, ramp A not yet run
-XMla_n1 link_a enable_an vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ cuts side A when the enable falls away
-XMla_n2 link_a start_an lk_a vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ series pair, cuts side A as ramp A ends
-XMla_n3 lk_a done_a vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ series pair, cuts side A as ramp A ends
-XMlan_p link_an link_a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ drives the 24 um gate PMOS
-XMlan_n link_an link_a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ drives the 24 um gate PMOS
-XMlb_p1 link_b enable_bn lb vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
-XMlb_p2 lb start_bn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
-XMlb_p3 lb done_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
-XMlb_n1 link_b enable_bn vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as side A
-XMlb_n2 link_b start_bn lk_b vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as side A
-XMlb_n3 lk_b done_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as side A
-XMlbn_p link_bn link_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as side A
-XMlbn_n link_bn link_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ same as side A
+XMla_p link_a enable_an vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ about 30 fF of NMOS gate and its own inverter
+XMla_n link_a enable_an vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.68u $ fast fall cuts side A
+XMlan_p link_an link_a vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ drives about 120 fF of gate PMOS, steering, dummy and switch drivers
+XMlan_n link_an link_a vss vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ as XMlan_p
+XMlb_p link_b enable_bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.68u $ same as side A
+XMlb_n link_b enable_bn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=12.68u pd=6.68u $ same as side A
+XMlbn_p link_bn link_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ same as side A
+XMlbn_n link_bn link_b vss vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ same as side A
 
-* Precharge drive, high while a side ramps with CIN joined to it
-* The pull-up is a series pair for each side, so the precharge ends one stage after the
-* start. A ramp with its side open (the turn has left it early) leaves the precharge on.
-XMpc_p1 precharge_n start_an pua vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ series pair, ends the precharge as ramp A starts, 35 fF switch gate
-XMpc_p2 pua link_an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ series pair, side A closed
-XMpc_p3 precharge_n start_bn pub vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
-XMpc_p4 pub link_bn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same as side A
-XMpc_n1 precharge_n start_an pn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ precharge once ramp A has ended or side A is open
-XMpc_n2 precharge_n link_an pn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ precharge once ramp A has ended or side A is open
-XMpc_n3 pn start_bn vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ and once ramp B has ended or side B is open
-XMpc_n4 pn link_bn vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ and once ramp B has ended or side B is open
+* Precharge drive, low while a closed side ramps
+* CIN is precharged whenever no closed side ramps, so it meets the next capacitor at VREF
+* however late that side closes. The precharge ends two stages after the start, while the
+* reset switch still holds the capacitor.
+XMpa_p1 joined_an link_a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ side A closed and ramping
+XMpa_p2 joined_an start_a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMpa_p1
+XMpa_n1 joined_an link_a pja vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two in series
+XMpa_n2 pja start_a vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMpa_n1
+XMpb_p1 joined_bn link_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+XMpb_p2 joined_bn start_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+XMpb_n1 joined_bn link_b pjb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+XMpb_n2 pjb start_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as side A
+XMpc_p1 precharge_n joined_an vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ ends the precharge, 35 fF switch gate
+XMpc_p2 precharge_n joined_bn vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XMpc_p1
+XMpc_n1 precharge_n joined_an pn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two in series, precharge once the ramp has ended
+XMpc_n2 pn joined_bn vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as XMpc_n1
 
 * CIN gates and precharge
 * The gate PMOS wells sit at VREF. A well tied to the capacitor side removes the body effect,
@@ -190,12 +205,12 @@ Cwlan link_an vss 2f
 Cwlb link_b vss 2f
 Cwlbn link_bn vss 2f
 Cwp precharge_n vss 2f
+Cwja joined_an vss 1f
+Cwjb joined_bn vss 1f
 Cwsa start_an vss 3f
 Cwsb start_bn vss 3f
 Cwna reset_an vss 3f
 Cwnb reset_bn vss 3f
-Cwda done_a vss 2f
-Cwdb done_b vss 2f
 Cwea enable_an vss 1f
 Cweb enable_bn vss 1f
 .ends ramp

@@ -22,7 +22,7 @@ The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `d
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. No figure comes from an extracted layout or from the real-number model, which is not built yet. Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The whole circuit now runs one ramp a cycle on alternating capacitors at tt, and its tracking loop settles before reset release, but after release the slope seen at the comparator input rises with the code, most likely because the hand-over to the next capacitor comes after its start once the crossing before it is late. pi and walk therefore give no figures yet (see `signoff/pending` and the design notes).
+The whole circuit runs one ramp a cycle on alternating capacitors at tt, and the next capacitor now waits for the comparator input before it leaves VREF. The loop of ramp, comparator and hand-over does not yet fit in one period after a code near 31 at tt, so pi and walk give no figures yet (see `signoff/pending` and the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|

@@ -21,13 +21,13 @@ This is the second cut. Every block exists as a transistor-level schematic with 
 
 ### Ramp and threshold
 
-Each cycle one of the four phases starts a falling ramp from VREF on one of two 300 fF MIM capacitors, C_A and C_B, which take turns. A capacitor that is not ramping is held at VREF by its own PMOS reset switch, so each capacitor has two periods to return to VREF. A cascoded NMOS sink of 5·I_track, steered three ways (C_A, C_B and the RAMPB dummy), pulls the running capacitor down at S = 5·I_track/C_total and otherwise runs into the dummy, so it never turns off. The comparator input CIN follows the running capacitor through a CMOS transmission gate. Between two ramps CIN is held at VREF by its own precharge switch, and the turn moves it from the old capacitor to the next one break before make, so the next capacitor takes no charge from the old ramp level. A comparator fires when CIN falls below VDAC, one of 32 taps of a resistor string on VREF, and its output stage returns low by itself after each edge. Code c of a quadrant then crosses (0.05 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
+Each cycle one of the four phases starts a falling ramp from VREF on one of two 300 fF MIM capacitors, C_A and C_B, which take turns. A capacitor that is not ramping is held at VREF by its own PMOS reset switch, so each capacitor has two periods to return to VREF. A cascoded NMOS sink of 5·I_track, steered three ways (C_A, C_B and the RAMPB dummy), pulls the running capacitor down at S = 5·I_track/C_total and otherwise runs into the dummy, so it never turns off. The comparator input CIN follows the running capacitor through a CMOS transmission gate. Between two ramps CIN is held at VREF by its own precharge switch, and it moves from the old capacitor to the next one break before make once the old ramp has ended and the turn has reached the next capacitor, so the next capacitor takes no charge from the old ramp level. A capacitor's steering gate rises only once CIN has joined it, so no ramp leaves VREF unseen by the comparator. A comparator fires when CIN falls below VDAC, one of 32 taps of a resistor string on VREF, and its output stage returns low by itself after each edge. Code c of a quadrant then crosses (0.05 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
 
 The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF MIM units and a four-times replica of the running capacitor's other load, is charged to V_FB and emptied at f/8, so it draws C_BIAS·V_FB·f/8 from the node it is switched on. An opamp holds that node at V_FB = 0.32·VREF, a tap of the DAC string, by driving a PMOS source, and the source current is mirrored five times into the ramp sink. One quadrant of ramp is then S·T/4 = 5·(C_BIAS/C_total)·V_FB/32 = 0.2·VREF, which is exactly the span of the 32 taps. The clock frequency, VREF, the sheet resistance and the MIM density cancel.
 
 ### Quadrant select and code timing
 
-Each phase holds its quadrant's select bit in a latch while the phase is high, and opens a window from its rising edge, if selected, to the fall of the phase before it a quarter period later. The window sets the start latch of the capacitor whose turn it is, so a change of quadrant can never give a start a runt or an extra edge. The first comparator edge of a ramp clears its start and is passed on as cmpgated; the window has closed by then, so later comparator edges in the same cycle find no start to clear. The turn changes on the quadrant clock, a quarter period after the selected edge.
+Each phase holds its quadrant's select bit in a latch while the phase is high, and opens a window from its rising edge, if selected, to the fall of the phase before it a quarter period later. The window sets the start latch of the capacitor whose turn it is, so a change of quadrant can never give a start a runt or an extra edge. The turn changes on the quadrant clock, a quarter period after the selected edge, and goes to the ramp as sel_a. The first comparator edge of a ramp clears its start and is passed on as cmpgated. A start is cleared only once the turn has passed to the other capacitor, so a late comparator edge of one ramp never clears the next start, and later comparator edges in the same cycle find no start to clear.
 
 The code path is a pipeline with a latency of two output cycles. A holding register takes CODE shortly after each comparator edge, the quadrant register takes its two top bits at a fixed delay after the next ramp starts, and the tap register takes its five low bits at the following comparator edge, so tap and quadrant from one CODE sample act on the same ramp. The quadrant register moves at most one quadrant a cycle. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
 
@@ -90,8 +90,8 @@ At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose
 
 ## Known limitations
 
-- After reset release the slope seen at the comparator input rises with the code in the whole circuit (0.73 mV/ps at code 0 to 1.35 mV/ps near code 64 at tt), most likely because the hand-over joins CIN to the next capacitor after its start once the crossing before it is late, so the whole-circuit benches give no figures yet. At ff_hot some codes lose output edges, and at ss_cold the whole circuit's operating point failed.
+- The hand-over loop does not fit in one period at tt. After a code-31 crossing the comparator edge, the clear of the old start and the hand-over of CIN take about 340 ps, so the next capacitor, which waits for CIN, leaves VREF about 100 ps late, and every cycle at a code near 31 is late by that much (scratch deck of the multiplexer, DAC, ramp and comparator with an ideal sink bias, tt, not kept in the project). The whole-circuit benches therefore give no figures yet.
 - After a code-31 ramp the next capacitor starts 2.9 mV (tt) and 7.8 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
 - The core draws about 2.0 mA from VDD at tt, mostly in the 72 µm reset switches of the ramp and their drivers, so the power row is not expected to be met.
-- The comparator takes 387 ps at ss_cold in the ramp bench and 346 ps in its own design bench, against its 350 ps budget; its recovery margin there is 199 ps against 250 ps, and at tt its delay changes by 1.4 ps across the window against 1.2 ps (`signoff sim bench/blocks.toml comp`).
+- The comparator takes 236, 296 and 161 ps at tt, ss_cold and ff_hot in its design bench (`signoff sim bench/blocks.toml comp`, schematic), about 90 ps more at tt than the hand-over loop allows; its recovery margin at ss_cold is 245 ps against 250 ps, and its delay changes by 1.9 ps (tt) and 1.7 ps (ss_cold) across the window against 1.2 ps.
 - The on-time generator's search ends at code 0 at ss_cold and its supply compensation is too weak.

@@ -100,6 +100,8 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 
 **Comparator recovery at ss_cold.** The second stage's tail falls to about 0.05 V between ramps at ss_cold and must recover before the crossing, and the output logic, with o1 driving about 16 µm of gate, took about 240 ps from the fall of x to the rearmed output. The preamplifier loads were halved in width, the second-stage tail raised and its mirror narrowed, the output released by a NOR one gate after o1 rises, and the reset pull-down switched on one gate after the edge at 0.8 of the mirror current (at 0.97 it pulled x to the inverter threshold during a long hold). In the comparator bench the delay is 276, 346 and 204 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 282, 199 and 315 ps, and the change across the window −1.4, 0.4 and −0.5 ps, for about 460 µA at tt. The margin at ss_cold (250 ps) and the change at tt (1.2 ps) are still missed. A longer tail device fixed the 1.4-fold excess of tail current at tt but starved the second stage at ss_cold, and the input pair drawn as two fingers raised the noise by 8%.
 
+**Comparator inside the hand-over loop.** Because the comparator delay sits in the loop that the two-capacitor hand-over must close within one period (see the whole-circuit notes), the second stage's tail was raised to six times the bias diode (144 µA), its mirror widened, the first inverter strengthened, and the loads on its output lightened. The series pull-up from o1 to the pulse-end node was removed, which keeps the firing edge light but makes that node fight its pull-up for about 100 ps on rearm. In the comparator bench (`signoff sim bench/blocks.toml comp`, schematic) the delay is 236, 296 and 161 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 319, 245 and 346 ps, the change across the window −1.9, 1.7 and −0.9 ps, and the current 567 µA at tt. The noise bench gives 0.73, 0.67 and 0.79 ps, as before. Tried and dropped: a low-threshold first inverter (x's floor reached its threshold at ff_hot), six times the tail in the preamplifier (the second stage starved at ss_cold), no reset of x (recovery at ss_cold fell to 18 ps), a reset sink above the mirror current (x sagged to the threshold in a long hold at ss_cold, which the bench's hold check on cmpout alone did not show), an extra resistor-loaded stage, feedback around x and a diode limiter on the preamplifier. The delay is still about 90 ps above what the hand-over needs at tt, and the margin at ss_cold (250 ps) and the change across the window (1.2 ps) are missed. Open.
+
 ## Tracking loop
 
 Settling figures in this section are from a scratch deck of the track block with an ideal load, which is not kept in the project; the phase margins are from the loop bench. They are design steps, not sign-off figures.
@@ -150,6 +152,10 @@ Settling figures in this section are from a scratch deck of the track block with
 
 **Run time of the whole circuit.** The first whole-circuit run at tt, with 833 MOS devices under gear integration and reltol=1e-4, did not finish 504 ns of simulated time within 90 minutes. A comparison on the ramp bench at tt gave the same swing within 0.1% (203.14 mV against 202.95 mV) and the same comparator delay within 0.1 ps with trapezoidal integration at reltol=1e-3, in 8 minutes instead of 18, so every bench now runs with those settings.
 
+**Ramp bench's multiplexer stand-in.** The stand-in started each ramp 50 ps after ck0 and moved the turn 60 ps after the running start fell, while the multiplexer now starts a ramp about 190 ps after its phase edge at tt and moves the turn a quarter period after the start, before the crossing. With the ramp now waiting for CIN, the stand-in's short start left no time for the hand-over after a code-31 crossing. The stand-in now starts 190 ps after ck0 and moves the turn 60 ps after each ck90 edge. Its clear of a ramp still running at the next cycle sampled at the ck0 edge and, with the later start, cleared every second start, so it now samples 150 ps after ck0, where the multiplexer's next window clears such a ramp, and is a 20 ps pulse.
+
+**Missing calibration library not caught.** A whole-circuit run from a copy of the project without the built co-simulation library ran to the end with d_cosim unloaded and the logic's outputs held low, so done never rose. The whole-circuit procedure now stops with an error when the library is missing.
+
 ## Whole circuit
 
 **OUT slower than the input clock.** In the first whole-circuit runs OUT rose every 1.1 to 2.2 ns after calibration instead of every 1 ns (about 1.5 ns at tt and 2 ns at ss_cold), at every code, while each block worked in its own bench. The suspected cause is the loop through the comparator: the phase multiplexer holds cksel low and keeps its first-edge gate closed until cmpout falls, and cmpout falls only once RAMP has been reset and the comparator has recovered. With t1 near 150 ps, a comparator delay near 250 ps and a recovery of up to 480 ps at tt, the next ramp cannot start at the next phase edge. The ramp bench, whose cksel does not wait for cmpout to fall, ran at every cycle. A first try at a fix, which ended the gated pulse and the hold of cksel with the fixed-width clear pulse of the phase flip-flops instead of the fall of cmpout, stopped cksel in the clock bench at tt and was not kept. The comparator's recovery must shrink in any case.
@@ -160,5 +166,13 @@ Settling figures in this section are from a scratch deck of the track block with
 
 **Operating point failed at tt.** The tracking loop's hold node floats between its two sample switches, and the whole-circuit operating point at tt failed for the starting code of pi though not for that of the walk. The whole-circuit decks now put a 1 TΩ shunt on every node, which fixed pi at tt, but in the next `signoff run` the operating point of pi failed at ss_cold instead. Open: the whole-circuit decks need an operating point that does not depend on the corner, for example a start from typed conditions on every state node.
 
-**Hand-over late after a late crossing.** In the `signoff run` of commit f3e3bc8, pi at tt ran one ramp a cycle and the loop settled before release (0.730 mV/ps on CIN between 0.945 and 0.845·VREF from about 60 ns), but after release the slope seen on CIN rose with the code, to 0.79 mV/ps near codes 15 and 16 and 1.35 mV/ps near codes 63 and 64. The likely cause is that CIN joins the next capacitor after that capacitor has started and jumps down by the part of the ramp it missed: the ramp closes the next side only once the old start has fallen and sel_a has moved, and in the whole circuit the old start falls about 130 ps after the comparator edge (multiplexer scratch deck), against 60 ps in the ramp bench's stand-in. This has not been confirmed on the node waveforms yet. pi stops at its loop check, which compares the slope at release with the final one (37.6% apart). Open: the next side must close as soon as the old start falls, or the old ramp must end sooner.
+**Hand-over late after a late crossing.** In the `signoff run` of commit f3e3bc8, pi at tt ran one ramp a cycle and the loop settled before release (0.730 mV/ps on CIN between 0.945 and 0.845·VREF from about 60 ns), but after release the slope seen on CIN rose with the code, to 0.79 mV/ps near codes 15 and 16 and 1.35 mV/ps near codes 63 and 64, and pi stopped at its loop check (37.6% between the slope at release and the final one). A scratch deck of the clock receivers, multiplexer, DAC, ramp and comparator with an ideal current for the sink bias (tt, codes 0 and 31 held, 8 ns, not kept in the project) showed the cause on the node waveforms. After code 31 the comparator edge came about 1000 ps after its phase edge, so the gated edge was still high when the next window opened. It killed both start latches, so the next start was held at mid-rail for about 80 ps, its ramp started late, and the lateness carried from cycle to cycle. The hand-over also took 320 ps from the fall of the old start to the close of the next side, 170 ps of it in sel_a, which followed the old start. CIN therefore joined the next capacitor up to 160 ps after that capacitor had left VREF.
+
+The repair has these parts. The kill of a start latch now acts only once the turn has passed to the other capacitor, so a late comparator edge never fights the next start. sel_a is now the turn itself, which changes about a quarter period after each start. The ramp closes a side by the majority of its start, the other start inverted and its turn, through a set-reset latch of the two enables, so a side closes only once the other is opening. A capacitor's reset switch, steering gate and dummy release all wait until its side is closed, so no ramp leaves VREF before CIN has joined it, closing the CIN gates takes its channel charge from the reset switch rather than a floating capacitor, and the sink never loses its path. CIN is precharged whenever no closed side ramps. The reset switch drive closes fast and opens slowly, so the old capacitor is back at VREF sooner.
+
+In the same scratch deck the next side now closes about 410 ps after the comparator edge of code 0, before the next start, and the cycle no longer drifts at code 0. After code 31 the comparator edge comes about 1050 ps after its phase edge and the next side closes about 180 ps after the next start, so that ramp leaves VREF about 130 ps late and every cycle at code 31 is late by the same amount. The loop that must fit in one period is the ramp from its departure to the code-31 tap (81 + 242 ps), the comparator delay (about 270 ps at tt), the kill and the hand-over (about 410 ps) and the release of the next ramp, and it does not fit at tt. The comparator was therefore made faster (see the comparator notes), but not by enough. The first review of the plan asked for 120 ps.
+
+A first try that fed the gated comparator edge to the ramp, to pull the running side's gate low before its start fell, gained nothing: the gated edge comes only about 40 ps before the start falls. It was not kept.
+
+**VREF still moving at the next start after code 31.** In the same scratch deck the idle capacitor, which follows VREF through its reset switch, sat 3.5 mV lower when the next ramp started after code 31 than after code 0, because the old capacitor's reset current had only just ended. That is about 4 ps of start error on the first code after a late one. Open.
 
