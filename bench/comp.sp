@@ -79,10 +79,12 @@ let margin_top = (next_top - armed_top)*1e12
 let margin_bottom = (next_bottom - armed_bottom)*1e12
 
 * Long stay below the threshold: from 100 ps after the first pulse has ended until CIN is
-* back, cmpout must stay low
+* back, cmpout must stay low, and so must o1, which a sagging x can lift towards a second
+* pulse before cmpout shows it
 meas tran end_long when v(cmpout)=$&half fall=1 td=8n
 let quiet_long = end_long + 100e-12
 meas tran hold_peak max v(cmpout) from=$&quiet_long to=9.55n
+meas tran hold_o1_peak max v(xcomp.o1) from=$&quiet_long to=9.55n
 
 meas tran ivdd avg i(vvdd) from=1n to=7n
 let current = -ivdd*1e6
@@ -97,6 +99,7 @@ echo recovery_bottom_ps = $&recovery_bottom
 echo margin_top_ps = $&margin_top
 echo margin_bottom_ps = $&margin_bottom
 echo hold_peak_v = $&hold_peak
+echo hold_o1_peak_v = $&hold_o1_peak
 echo current_ua = $&current
 .endc
 .end

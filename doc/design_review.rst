@@ -187,9 +187,10 @@ circuit's measured delays.
        kicks it by about 23 mV; a small reset switch leaves 5 mV, so code 32 comes 6.5 ps
        early and the 31/32 step reaches 1.28 LSB.
      - serious
-     - CIN is cut from the old capacitor at the edge, precharged to VREF by its own switch,
+     - CIN is cut from the old capacitor after the edge, precharged to VREF by its own switch,
        then connected break before make to the next capacitor while its reset still holds it.
-     - Built, not yet shown. ``ramp`` prints the next capacitor's level at its start after code 0 and after code 31 at every corner (-2.9 mV after code 31 and +0.4 mV after code 0 at tt, against 0.5 mV, open); ``pi`` (dnl_lsb)
+       The next capacitor leaves VREF only once CIN has joined it.
+     - Built, not yet shown. ``ramp`` prints the next capacitor's level at its start after code 0 and after code 31 at every corner (-5.0 to -3.0 mV after code 31 and -10.0 to +0.36 mV after code 0 at tt over 8 samples, against 0.5 mV, open); ``pi`` (dnl_lsb), no figure yet
    * - S2
      - A jump of -32 from a high tap at ss_cold fires the old edge late and hands over into
        a running ramp, about 3 LSB early, with 77 to 197 ps of recovery against 250 ps.

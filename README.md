@@ -26,13 +26,13 @@ The whole circuit runs one ramp a cycle on alternating capacitors at tt, and the
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 182.2 to 187.6 mV | no figure | 179.1 to 182.8 mV | ramp | open |
-| Start-up, supply to slope within 1% (nominal) | ≤ 1000 ns | 225.3 ns | no figure | 115.3 ns | ramp | open |
+| Ramp swing, 8 mismatch samples | 170 to 230 mV | no figure | no figure | 181.5 to 189.0 mV | ramp | open |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 116.4 to 159.4 ns (5 of 8 samples) | ramp | open |
 | Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.67 ps | 0.80 ps | noise | within the stretch limit |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.66 ps | 0.79 ps | noise | within the stretch limit |
 | DNL, duty, power, function | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit f3e3bc8, with the nominal run and 8 fixed-seed mismatch samples at each corner for the ramp bench.
+Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit 8e71f22, with 8 fixed-seed mismatch samples at each corner for the ramp bench, whose multiplexer stand-in gives no swing or settling at tt and ss_cold (see the datasheet).
 
 ## Using it
 

@@ -6,14 +6,14 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 
 | Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
 |---|---|---|---|---|---|
-| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 403 to 481 s (ss_cold), 567 to 622 s (tt), 670 to 774 s (ff_hot), mismatch samples | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
+| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 453 to 631 s (ss_cold), 595 to 771 s (tt), 805 to 918 s (ff_hot), nominal and mismatch samples | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
 | loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
 | noise | DAC, frozen ramp and comparator, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
-| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | 412 s (tt), 427 s (ss_cold), 619 s (ff_hot) of wall time | 3 | the `signoff run` below |
-| pi | whole circuit with the logic in d_cosim | 354 ns | about 57 CPU-minutes of ngspice at tt and ff_hot (ps of the running process); 2.5 minutes at ss_cold, whose operating point failed | 3 | the `signoff run` below |
-| walk | whole circuit with the logic in d_cosim | 334 ns | about 64 CPU-minutes of ngspice at tt (ps of the running process) | 1 | the `signoff run` below |
+| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | about 10 minutes (tt, ss_cold) and 15 minutes (ff_hot) of wall time | 3 | the `signoff run` below |
+| pi | whole circuit with the logic in d_cosim | 354 ns | about 59 CPU-minutes at tt, 46 at ss_cold and 66 at ff_hot (wall time of each run, one core each) | 3 | the `signoff run` below |
+| walk | whole circuit with the logic in d_cosim | 334 ns | about 55 CPU-minutes at tt (wall time of the run, one core) | 1 | the `signoff run` below |
 
-The run below is `.ci/run` on a clean clone of commit f3e3bc8 with an empty HOME; it ended SIGNOFF OPEN with exit 0 after 6053 s (101 minutes) on eight cores, with pi and walk stopping at their loop check. The ramp bench alone costs about 270 CPU-minutes in CI, 27 runs of 400 ns at 7 to 13 CPU-minutes each, because its core now carries the 72 µm reset switches and their drivers. In the same run pi took about 57 CPU-minutes at tt and ff_hot and the walk about 64, about 10 s of CPU a simulated ns. With the loop, noise and on-time runs, CI took roughly 480 CPU-minutes (the sum of the ramp runs' `cpu_s` and the ngspice times above; ngspice's share of the on-time runs was not summed exactly), so it needs well over its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
+The run below is `.ci/run` on a clean clone of commit 8e71f22 with an empty HOME, on eight cores. The ramp bench costs about 305 CPU-minutes in CI, 27 runs of 400 ns at 8 to 15 CPU-minutes each, and pi about 171 CPU-minutes over its three corners, about 10 s of CPU a simulated ns. With the walk, loop, noise and on-time runs, CI needed roughly 570 CPU-minutes and took 6157 s (103 minutes) of wall time, ending SIGNOFF OPEN with exit 0. That is far more than its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
 
 ## Design benches outside sign-off
 

@@ -59,39 +59,37 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 
 ## Results
 
-Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, in the `signoff run` of `.ci/run` on a clean clone of commit f3e3bc8, with 8 fixed-seed mismatch samples a corner for the ramp bench. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
+Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, in the `signoff run` of `.ci/run` on a clean clone of commit 8e71f22, with 8 fixed-seed mismatch samples a corner for the ramp bench. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 182.2 to 187.6 mV | no figure | 179.1 to 182.8 mV | ramp | open |
-| Start-up, supply to slope within 1% (nominal) | ≤ 1000 ns | 225.3 ns | no figure | 115.3 ns | ramp | open |
+| Ramp swing, 8 mismatch samples | 170 to 230 mV | no figure | no figure | 181.5 to 189.0 mV | ramp | open |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 116.4 to 159.4 ns (5 of 8 samples) | ramp | open |
 | Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.67 ps | 0.80 ps | noise | within the stretch limit |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.66 ps | 0.79 ps | noise | within the stretch limit |
 | Duty after calibration, on-time bench | 47 to 53% | 49.5% | 47.7% | 51.3% | ontime | search ends at code 0 at ss_cold |
 | Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 44.3% | 43.3% | 48.2% | ontime | open |
 | Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 37.6% | 34.4% | 43.5% | ontime | open |
 | DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-The calibrated trim code is 21 of 31 at tt, 0 at ss_cold and 26 at ff_hot, with a step of 10.6, 7.9 and 21.6 ps at T/2.
+At tt and ss_cold the ramp bench's multiplexer stand-in at times loses its clear from the comparator, so a ramp runs on to the next cycle and the bench gives no swing or settling. The calibrated trim code is 21 of 31 at tt, 0 at ss_cold and 26 at ff_hot, with a step of 10.6, 7.9 and 21.6 ps at T/2.
 
-Block figures from the ramp bench (nominal sample):
+Block figures from the ramp bench (range over the 8 mismatch samples):
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| t1, start rising to CIN at 0.952·VREF | | 160.4 ps | 234.2 ps | no figure |
-| comparator delay at the threshold | ≤ 350 ps at ss_cold | 263.1 ps | 386.8 ps | no figure |
-| swing of C_A and C_B | equal | 184.1 and 185.1 mV | no figure | 180.9 and 181.2 mV |
-| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -2.9 mV | +0.8 mV | -7.8 mV |
-| next capacitor at its start, after code 0 | within 0.5 mV of VREF | +0.4 mV | -4.1 mV | -0.1 mV |
-| core current from VDD | | 2013 µA | 1145 µA | 2252 µA |
-| core current from VREF | | 576 µA | 509 µA | 563 µA |
+| comparator delay at the threshold | ≤ 350 ps at ss_cold | 227 to 246 ps | 338 to 368 ps | 178 ps (one sample) |
+| swing of C_A or C_B alone | equal | 153.4 to 188.2 mV | 197.0 to 207.6 mV | 181.0 to 191.6 mV |
+| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -5.0 to -3.0 mV | +0.47 to +0.52 mV | -3.5 to -0.9 mV |
+| next capacitor at its start, after code 0 | within 0.5 mV of VREF | -10.0 to +0.36 mV | -4.9 to -2.0 mV | +0.15 to +0.19 mV |
+| core current from VDD | | 1952 to 2067 µA | 1269 to 1375 µA | 2663 to 2690 µA |
 
-At ss_cold the late code-31 crossings make the bench's multiplexer stand-in lose starts, so the ss_cold column mixes ramps of both kinds and its swing has no figure. At ff_hot the bench printed no t1 or comparator delay for the nominal sample.
+In the whole circuit (pi at tt, same run) the slope seen on CIN between 0.945 and 0.845·VREF depends on the tap, about 0.74 mV/ps near taps 15 and 16 against 0.87 mV/ps at tap 0, and at reset release it was still rising by about 0.1% every 2 ns, so pi stops at its loop check (0.935% at tt and 0.449% at ff_hot against 0.1%). At ss_cold, which now starts without an operating point, ramps are lost.
 
 ## Known limitations
 
 - The hand-over loop does not fit in one period at tt. After a code-31 crossing the comparator edge, the clear of the old start and the hand-over of CIN take about 340 ps, so the next capacitor, which waits for CIN, leaves VREF about 100 ps late, and every cycle at a code near 31 is late by that much (scratch deck of the multiplexer, DAC, ramp and comparator with an ideal sink bias, tt, not kept in the project). The whole-circuit benches therefore give no figures yet.
-- After a code-31 ramp the next capacitor starts 2.9 mV (tt) and 7.8 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
+- After a code-31 ramp the next capacitor starts 3.0 to 5.0 mV (tt) and 0.9 to 3.5 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
 - The core draws about 2.0 mA from VDD at tt, mostly in the 72 µm reset switches of the ramp and their drivers, so the power row is not expected to be met.
 - The comparator takes 236, 296 and 161 ps at tt, ss_cold and ff_hot in its design bench (`signoff sim bench/blocks.toml comp`, schematic), about 90 ps more at tt than the hand-over loop allows; its recovery margin at ss_cold is 245 ps against 250 ps, and its delay changes by 1.9 ps (tt) and 1.7 ps (ss_cold) across the window against 1.2 ps.
 - The on-time generator's search ends at code 0 at ss_cold and its supply compensation is too weak.
