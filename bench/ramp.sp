@@ -63,8 +63,7 @@ aclocks [ck0 cmpout ck90] [ck0_d cmpout_d ck90_d] threshold
 .model threshold adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
 aone one high
 .model high d_pullup(load=0)
-* The clear is an 80 ps pulse from the rising edge of cmpout, longer than the gate delays,
-* which drop shorter pulses.
+* The clear is an 80 ps pulse from the rising edge of cmpout.
 acmplate cmpout_d cmpout_late_n edgedelay
 .model edgedelay d_inverter(rise_delay=80p fall_delay=80p)
 aclear [cmpout_d cmpout_late_n] edge_clear clearpath

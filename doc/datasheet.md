@@ -91,5 +91,5 @@ In the whole circuit (pi at tt, same run) the slope seen on CIN between 0.945 an
 - The hand-over loop does not fit in one period at tt. After a code-31 crossing the comparator edge, the clear of the old start and the hand-over of CIN take about 340 ps, so the next capacitor, which waits for CIN, leaves VREF about 100 ps late, and every cycle at a code near 31 is late by that much (scratch deck of the multiplexer, DAC, ramp and comparator with an ideal sink bias, tt, not kept in the project). The whole-circuit benches therefore give no figures yet.
 - After a code-31 ramp the next capacitor starts 3.0 to 5.0 mV (tt) and 0.9 to 3.5 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
 - The core draws about 2.0 mA from VDD at tt, mostly in the 72 µm reset switches of the ramp and their drivers, so the power row is not expected to be met.
-- The comparator takes 236, 296 and 161 ps at tt, ss_cold and ff_hot in its design bench (`signoff sim bench/blocks.toml comp`, schematic), about 90 ps more at tt than the hand-over loop allows; its recovery margin at ss_cold is 245 ps against 250 ps, and its delay changes by 1.9 ps (tt) and 1.7 ps (ss_cold) across the window against 1.2 ps.
+- The comparator takes 236, 296 and 161 ps at tt, ss_cold and ff_hot in its design bench (`signoff sim bench/blocks.toml comp` on commit 8e71f22, schematic), about 90 ps more at tt than the hand-over loop allows; its recovery margin at ss_cold is 245 ps against 250 ps, and its delay changes by 1.9 ps (tt) and 1.7 ps (ss_cold) across the window against 1.2 ps.
 - The on-time generator's search ends at code 0 at ss_cold and its supply compensation is too weak.

@@ -100,7 +100,7 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 
 **Comparator recovery at ss_cold.** The second stage's tail falls to about 0.05 V between ramps at ss_cold and must recover before the crossing, and the output logic, with o1 driving about 16 µm of gate, took about 240 ps from the fall of x to the rearmed output. The preamplifier loads were halved in width, the second-stage tail raised and its mirror narrowed, the output released by a NOR one gate after o1 rises, and the reset pull-down switched on one gate after the edge at 0.8 of the mirror current (at 0.97 it pulled x to the inverter threshold during a long hold). In the comparator bench the delay is 276, 346 and 204 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 282, 199 and 315 ps, and the change across the window −1.4, 0.4 and −0.5 ps, for about 460 µA at tt. The margin at ss_cold (250 ps) and the change at tt (1.2 ps) are still missed. A longer tail device fixed the 1.4-fold excess of tail current at tt but starved the second stage at ss_cold, and the input pair drawn as two fingers raised the noise by 8%.
 
-**Comparator inside the hand-over loop.** Because the comparator delay sits in the loop that the two-capacitor hand-over must close within one period (see the whole-circuit notes), the second stage's tail was raised to six times the bias diode (144 µA), its mirror widened, the first inverter strengthened, and the loads on its output lightened. The series pull-up from o1 to the pulse-end node was removed, which keeps the firing edge light but makes that node fight its pull-up for about 100 ps on rearm. In the comparator bench (`signoff sim bench/blocks.toml comp`, schematic) the delay is 236, 296 and 161 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 319, 245 and 346 ps, the change across the window −1.9, 1.7 and −0.9 ps, and the current 567 µA at tt. The noise bench gives 0.73, 0.67 and 0.79 ps, as before. Tried and dropped: a low-threshold first inverter (x's floor reached its threshold at ff_hot), six times the tail in the preamplifier (the second stage starved at ss_cold), no reset of x (recovery at ss_cold fell to 18 ps), a reset sink above the mirror current (x sagged to the threshold in a long hold at ss_cold, which the bench's hold check on cmpout alone did not show; the bench now also prints the peak of o1 in the hold, hold_o1_peak_v, 0.5 mV at tt and 1.7 mV at ss_cold on this schematic), an extra resistor-loaded stage, feedback around x and a diode limiter on the preamplifier. The delay is still about 90 ps above what the hand-over needs at tt, and the margin at ss_cold (250 ps) and the change across the window (1.2 ps) are missed. Open.
+**Comparator inside the hand-over loop.** Because the comparator delay sits in the loop that the two-capacitor hand-over must close within one period (see the whole-circuit notes), the second stage's tail was raised to six times the bias diode (144 µA), its mirror widened, the first inverter strengthened, and the loads on its output lightened. The series pull-up from o1 to the pulse-end node was removed, which keeps the firing edge light but makes that node fight its pull-up for about 100 ps on rearm. In the comparator bench (`signoff sim bench/blocks.toml comp` on commit 8e71f22, schematic) the delay is 236, 296 and 161 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 319, 245 and 346 ps, the change across the window −1.9, 1.7 and −0.9 ps, and the current 567 µA at tt. The noise bench gives 0.73, 0.67 and 0.79 ps, as before. Tried and dropped: a low-threshold first inverter (x's floor reached its threshold at ff_hot), six times the tail in the preamplifier (the second stage starved at ss_cold), no reset of x (recovery at ss_cold fell to 18 ps), a reset sink above the mirror current (x sagged to the threshold in a long hold at ss_cold, which the bench's hold check on cmpout alone did not show; the bench now also prints the peak of o1 in the hold, hold_o1_peak_v, 0.5 mV at tt and 1.7 mV at ss_cold on this schematic), an extra resistor-loaded stage, feedback around x and a diode limiter on the preamplifier. The delay is still about 90 ps above what the hand-over needs at tt, and the margin at ss_cold (250 ps) and the change across the window (1.2 ps) are missed. Open.
 
 ## Tracking loop
 
