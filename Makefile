@@ -6,7 +6,7 @@ BUILD   := build
 SIGNOFF := signoff
 
 .PHONY: all cosim sim check test signoff pending clean \
-        pi walk ramp loop noise clock ontime comp
+        pi walk ramp loop noise clock ontime comp comp_offset channel delayline timing
 
 all: cosim
 
@@ -23,7 +23,15 @@ pi walk ramp loop noise ontime: cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Block benches for design work, outside sign-off
-clock comp:
+clock comp channel delayline:
+	$(SIGNOFF) sim bench/blocks.toml $@ --corner $(CORNER) --samples 0
+
+# Comparator offset over 20 fixed-seed mismatch samples
+comp_offset:
+	$(SIGNOFF) sim bench/blocks.toml $@ --corner tt --samples 20
+
+# Cycle timing of the whole circuit
+timing: cosim
 	$(SIGNOFF) sim bench/blocks.toml $@ --corner $(CORNER) --samples 0
 
 sim: pi

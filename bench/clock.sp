@@ -4,18 +4,13 @@
 .include ../spice/dac.spice
 
 .csparam supply={vdd}
-.param tcomp={vdd < 1.15 ? 313p : vdd > 1.25 ? 186p : 240p}
-.param tlate=350p
-.param width=150p
-.param latestart=44
-.csparam latestart={latestart}
+.param t1={vdd < 1.15 ? 284p : vdd > 1.25 ? 120p : 180p}
+.param tcomp={vdd < 1.15 ? 400p : vdd > 1.25 ? 170p : 250p}
+.csparam t1={t1}
+.csparam tcomp={tcomp}
 
-* supplies, one ammeter a block
+* supplies
 Vdd vdd 0 {vdd}
-Vsup0 vdd vdd0 0
-Vsup90 vdd vdd90 0
-Vsup180 vdd vdd180 0
-Vsup270 vdd vdd270 0
 Vsupmux vdd vddmux 0
 Vref refsource 0 {vref}
 Rref refsource refpin 10
@@ -32,10 +27,10 @@ Rckqp sourceqp ckqp 50
 Rckqn sourceqn ckqn 50
 
 * converters
-xc0 ckip ckin ck0 vdd0 0 cml2cmos
-xc180 ckin ckip ck180 vdd180 0 cml2cmos
-xc90 ckqp ckqn ck90 vdd90 0 cml2cmos
-xc270 ckqn ckqp ck270 vdd270 0 cml2cmos
+xc0 ckip ckin ck0 vdd 0 cml2cmos
+xc180 ckin ckip ck180 vdd 0 cml2cmos
+xc90 ckqp ckqn ck90 vdd 0 cml2cmos
+xc270 ckqn ckqp ck270 vdd 0 cml2cmos
 
 * divider, cal-mux and detector inputs with their wiring, on every phase
 Cload0 ck0 0 8f
@@ -45,48 +40,52 @@ Cload270 ck270 0 8f
 
 * multiplexer and DAC
 Vrst rst_n 0 pwl(0 0 2n 0 2.03n {vdd})
-xmux ck0 ck90 ck180 ck270 code6 code5 code4 code3 code2 code1 code0 cmpout rst_n start_a start_b sel_a
-+ dac4 dac3 dac2 dac1 dac0 cmpgated vddmux 0 qmux
-xdac vref dac4 dac3 dac2 dac1 dac0 vdac vfb vdd 0 dac
-Cstarta start_a 0 4f
-Cstartb start_b 0 4f
-Csela sel_a 0 6f
+xmux ck0 ck90 ck180 ck270 code6 code5 code4 code3 code2 code1 code0 cmp_a cmp_b rst_n start_a start_b
++ tapa4 tapa3 tapa2 tapa1 tapa0 tapb4 tapb3 tapb2 tapb1 tapb0 cmpgated vddmux 0 qmux
+xdac vref tapa4 tapa3 tapa2 tapa1 tapa0 tapb4 tapb3 tapb2 tapb1 tapb0 vdac_a vdac_b vfb vdd 0 dac
+Cstarta start_a 0 50f
+Cstartb start_b 0 50f
 Cdivider cmpgated 0 5f
-Ccomparator vdac 0 10f
+Ccomparatora vdac_a 0 60f
+Ccomparatorb vdac_b 0 60f
 
-* Ramp stand-ins: each capacitor falls from VREF at 0.8 mV/ps while its start
-* is high and is held at VREF otherwise. The comparator compares the one
-* that sel_a selects against the real VDAC and gives a pulse of up to 150 ps
-* a set delay after the crossing, the late delay from the second part on.
-Ca rampa 0 1p
-Cb rampb 0 1p
-Ba rampa 0 I = 0.5*(1+tanh((v(start_a)-vdd/2)/0.03))*0.8m*(v(rampa) > 0.1) + 0.5*(1-tanh((v(start_a)-vdd/2)/0.03))*(v(rampa)-vref)/20
-Bb rampb 0 I = 0.5*(1+tanh((v(start_b)-vdd/2)/0.03))*0.8m*(v(rampb) > 0.1) + 0.5*(1-tanh((v(start_b)-vdd/2)/0.03))*(v(rampb)-vref)/20
-Bcin cin 0 V = v(sel_a) > vdd/2 ? v(rampa) : v(rampb)
-Bdecide decide 0 V = vdd*0.5*(1+tanh((v(vdac)-v(cin))/0.004))
-Rdecide decide decideline 50
-Tdecide decideline 0 decidewide 0 z0=50 td=100p
-Rdecidewide decidewide 0 50
-Bstretch stretch 0 V = max(v(decide), 2*v(decidewide))
-Rnominal stretch nominalin 50
-Tnominal nominalin 0 nominalout 0 z0=50 td={tcomp}
-Rnominalend nominalout 0 50
-Rnominalw stretch nominalwin 50
-Tnominalw nominalwin 0 nominalwout 0 z0=50 td={tcomp+width}
-Rnominalwend nominalwout 0 50
-Rlate stretch latein 50
-Tlate latein 0 lateout 0 z0=50 td={tlate}
-Rlateend lateout 0 50
-Rlatew stretch latewin 50
-Tlatew latewin 0 latewout 0 z0=50 td={tlate+width}
-Rlatewend latewout 0 50
-Bcmpraw cmpraw 0 V = v(next) < latestart-0.5 ? vdd*(2*v(nominalout) > vdd/2)*(2*v(nominalwout) < vdd/2) : vdd*(2*v(lateout) > vdd/2)*(2*v(latewout) < vdd/2)
-Rcmp cmpraw cmpout 1k
-Ccmp cmpout 0 20f
+* Ramp and comparator stand-ins, one a channel. A ramp leaves VREF t1 - 60 ps
+* after its start rises and falls at 0.8 mV/ps, so it crosses tap c at
+* t1 + c*7.8125 ps against the real VDAC. It is reset when its start falls.
+* The comparator is high while the ramp is below VDAC, delayed by tcomp.
+* lost_a holds channel A's comparator low for one crossing near 40 ns.
+Vlost lost_a 0 pwl(0 0 39.9n 0 39.91n 1 41.9n 1 41.91n 0)
+
+Bstarta startcopy_a 0 V = v(start_a)
+Rdeparta startcopy_a departin_a 50
+Tdeparta departin_a 0 departout_a 0 z0=50 td={t1-60p}
+Rdepartenda departout_a 0 50
+Crampa ramp_a 0 1p
+Brampa ramp_a 0 I = (v(start_a) > vdd/2)*(2*v(departout_a) > vdd/2)*0.8m*(v(ramp_a) > 0.1) + (v(start_a) < vdd/2)*(v(ramp_a)-v(vref))/20
+Bdecidea decide_a 0 V = vdd*0.5*(1+tanh((v(vdac_a)-v(ramp_a))/0.004)) * (1-v(lost_a))
+Rdecidea decide_a decidein_a 50
+Tdecidea decidein_a 0 decideout_a 0 z0=50 td={tcomp}
+Rdecideenda decideout_a 0 50
+Bcmpa cmpraw_a 0 V = vdd*(2*v(decideout_a) > vdd/2)
+Rcmpa cmpraw_a cmp_a 1k
+Ccmpa cmp_a 0 20f
+
+Bstartb startcopy_b 0 V = v(start_b)
+Rdepartb startcopy_b departin_b 50
+Tdepartb departin_b 0 departout_b 0 z0=50 td={t1-60p}
+Rdepartendb departout_b 0 50
+Crampb ramp_b 0 1p
+Brampb ramp_b 0 I = (v(start_b) > vdd/2)*(2*v(departout_b) > vdd/2)*0.8m*(v(ramp_b) > 0.1) + (v(start_b) < vdd/2)*(v(ramp_b)-v(vref))/20
+Bdecideb decide_b 0 V = vdd*0.5*(1+tanh((v(vdac_b)-v(ramp_b))/0.004))
+Rdecideb decide_b decidein_b 50
+Tdecideb decidein_b 0 decideout_b 0 z0=50 td={tcomp}
+Rdecideendb decideout_b 0 50
+Bcmpb cmpraw_b 0 V = vdd*(2*v(decideout_b) > vdd/2)
+Rcmpb cmpraw_b cmp_b 1k
+Ccmpb cmp_b 0 20f
 
 * CDR stand-in: a count of gated edges, taken 200 ps after each (next), picks
-* the next code from the sequence, so CODE changes once a cycle at a time safe
-* against OUT whatever the phase.
+* the next code from the sequence, so CODE changes once a cycle.
 Bgatedcopy gatedcopy 0 V = v(cmpgated)
 Rgatedcopy gatedcopy gatedin2 50
 Tgated gatedin2 0 gatedout 0 z0=50 td=200p
@@ -95,7 +94,7 @@ Bnext next 0 I = -0.5*(1+tanh((2*v(gatedout)-vdd/2)/0.03))*(v(count)+1-v(next))/
 Cnext next 0 0.1p
 Bcount count 0 I = -0.5*(1-tanh((2*v(gatedout)-vdd/2)/0.03))*(v(next)-v(count))/100*(v(rst_n) > vdd/2) + (v(count))/100*(v(rst_n) < vdd/2)
 Ccount count 0 0.1p
-Bcode code 0 V = v(next)<0.5 ? 0 : v(next)<1.5 ? 1 : v(next)<2.5 ? 2 : v(next)<3.5 ? 3 : v(next)<4.5 ? 30 : v(next)<5.5 ? 31 : v(next)<6.5 ? 32 : v(next)<7.5 ? 33 : v(next)<8.5 ? 32 : v(next)<9.5 ? 31 : v(next)<10.5 ? 30 : v(next)<11.5 ? 62 : v(next)<12.5 ? 63 : v(next)<13.5 ? 64 : v(next)<14.5 ? 65 : v(next)<15.5 ? 64 : v(next)<16.5 ? 63 : v(next)<17.5 ? 62 : v(next)<18.5 ? 94 : v(next)<19.5 ? 95 : v(next)<20.5 ? 96 : v(next)<21.5 ? 97 : v(next)<22.5 ? 96 : v(next)<23.5 ? 95 : v(next)<24.5 ? 94 : v(next)<25.5 ? 126 : v(next)<26.5 ? 127 : v(next)<27.5 ? 0 : v(next)<28.5 ? 1 : v(next)<29.5 ? 0 : v(next)<30.5 ? 127 : v(next)<31.5 ? 126 : v(next)<32.5 ? 127 : v(next)<33.5 ? 0 : v(next)<34.5 ? 32 : v(next)<35.5 ? 64 : v(next)<36.5 ? 96 : v(next)<37.5 ? 0 : v(next)<38.5 ? 64 : v(next)<39.5 ? 64 : v(next)<40.5 ? 64 : v(next)<41.5 ? 0 : v(next)<42.5 ? 0 : v(next)<43.5 ? 0 : v(next)<44.5 ? 0 : v(next)<45.5 ? 1 : v(next)<46.5 ? 0 : v(next)<47.5 ? 31 : v(next)<48.5 ? 30 : v(next)<49.5 ? 31 : v(next)<50.5 ? 32 : v(next)<51.5 ? 31 : v(next)<52.5 ? 0 : v(next)<53.5 ? 127 : v(next)<54.5 ? 126 : v(next)<55.5 ? 127 : v(next)<56.5 ? 0 : 0
+Bcode code 0 V = v(next)<0.5 ? 0 : v(next)<1.5 ? 0 : v(next)<2.5 ? 0 : v(next)<3.5 ? 0 : v(next)<4.5 ? 32 : v(next)<5.5 ? 31 : v(next)<6.5 ? 31 : v(next)<7.5 ? 31 : v(next)<8.5 ? 31 : v(next)<9.5 ? 32 : v(next)<10.5 ? 33 : v(next)<11.5 ? 32 : v(next)<12.5 ? 31 : v(next)<13.5 ? 63 : v(next)<14.5 ? 64 : v(next)<15.5 ? 63 : v(next)<16.5 ? 64 : v(next)<17.5 ? 96 : v(next)<18.5 ? 95 : v(next)<19.5 ? 96 : v(next)<20.5 ? 95 : v(next)<21.5 ? 127 : v(next)<22.5 ? 0 : v(next)<23.5 ? 127 : v(next)<24.5 ? 0 : v(next)<25.5 ? 1 : v(next)<26.5 ? 0 : v(next)<27.5 ? 0 : v(next)<28.5 ? 0 : v(next)<29.5 ? 0 : v(next)<30.5 ? 0 : v(next)<31.5 ? 0 : v(next)<32.5 ? 0 : v(next)<33.5 ? 0 : v(next)<34.5 ? 0 : v(next)<35.5 ? 0 : v(next)<36.5 ? 0 : 0
 Bbit0 bit0 0 V = vdd*(floor(v(code)/1+0.01) - 2*floor(v(code)/2+0.005) > 0.5)
 Rbit0 bit0 code0 1k
 Cbit0 code0 0 20f
@@ -118,239 +117,277 @@ Bbit6 bit6 0 V = vdd*(floor(v(code)/64+0.01) - 2*floor(v(code)/128+0.005) > 0.5)
 Rbit6 bit6 code6 1k
 Cbit6 code6 0 20f
 
+.save v(ck0) v(ck90) v(ck180) v(ck270) v(start_a) v(start_b) v(cmpgated) v(cmp_a) v(cmp_b) v(decide_a) v(decide_b)
+.save v(xmux.qclk) v(xmux.hclk) v(xmux.gated_a) v(xmux.gated_b) v(xmux.sel0) v(xmux.sel1) v(xmux.sel2) v(xmux.sel3)
+.save v(tapa0) v(tapa1) v(tapa2) v(tapa3) v(tapa4) v(tapb0) v(tapb1) v(tapb2) v(tapb3) v(tapb4)
+.save v(vdac_a) v(vdac_b) v(vref) v(lost_a) i(Vsupmux)
 
-.save v(ck0) v(ck90) v(ck180) v(ck270) v(start_a) v(start_b) v(sel_a) v(cmpgated) v(cmpout) v(decide)
-.save v(xmux.qclk) v(xmux.hclk) v(xmux.sel0) v(xmux.sel1) v(xmux.sel2) v(xmux.sel3)
-.save v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(vdac) v(cin) v(next) i(Vsupmux)
-
-.tran 2p 63n 0 5p
+.tran 2p 48n 0 10p
 
 .control
 run
+rusage cputime
 let vh = supply/2
 let t = time
 let n = length(t)
+let tlost0 = 39.9e-9
+let tlost1 = 41.9e-9
 
-* code sequence, the CDR stand-in's, one entry a gated edge
-let codes = vector(58)
+let codes = vector(38)
 let codes[0] = 0
-let codes[1] = 1
-let codes[2] = 2
-let codes[3] = 3
-let codes[4] = 30
+let codes[1] = 0
+let codes[2] = 0
+let codes[3] = 0
+let codes[4] = 32
 let codes[5] = 31
-let codes[6] = 32
-let codes[7] = 33
-let codes[8] = 32
-let codes[9] = 31
-let codes[10] = 30
-let codes[11] = 62
-let codes[12] = 63
-let codes[13] = 64
-let codes[14] = 65
-let codes[15] = 64
-let codes[16] = 63
-let codes[17] = 62
-let codes[18] = 94
-let codes[19] = 95
-let codes[20] = 96
-let codes[21] = 97
-let codes[22] = 96
-let codes[23] = 95
-let codes[24] = 94
-let codes[25] = 126
-let codes[26] = 127
+let codes[6] = 31
+let codes[7] = 31
+let codes[8] = 31
+let codes[9] = 32
+let codes[10] = 33
+let codes[11] = 32
+let codes[12] = 31
+let codes[13] = 63
+let codes[14] = 64
+let codes[15] = 63
+let codes[16] = 64
+let codes[17] = 96
+let codes[18] = 95
+let codes[19] = 96
+let codes[20] = 95
+let codes[21] = 127
+let codes[22] = 0
+let codes[23] = 127
+let codes[24] = 0
+let codes[25] = 1
+let codes[26] = 0
 let codes[27] = 0
-let codes[28] = 1
+let codes[28] = 0
 let codes[29] = 0
-let codes[30] = 127
-let codes[31] = 126
-let codes[32] = 127
+let codes[30] = 0
+let codes[31] = 0
+let codes[32] = 0
 let codes[33] = 0
-let codes[34] = 32
-let codes[35] = 64
-let codes[36] = 96
+let codes[34] = 0
+let codes[35] = 0
+let codes[36] = 0
 let codes[37] = 0
-let codes[38] = 64
-let codes[39] = 64
-let codes[40] = 64
-let codes[41] = 0
-let codes[42] = 0
-let codes[43] = 0
-let codes[44] = 0
-let codes[45] = 1
-let codes[46] = 0
-let codes[47] = 31
-let codes[48] = 30
-let codes[49] = 31
-let codes[50] = 32
-let codes[51] = 31
-let codes[52] = 0
-let codes[53] = 127
-let codes[54] = 126
-let codes[55] = 127
-let codes[56] = 0
-let codes[57] = 0
 
 * edge lists in one pass
-let wck0 = v(ck0)
-let wck90 = v(ck90)
-let wck180 = v(ck180)
-let wck270 = v(ck270)
+let wck = vector(4)
+let w0 = v(ck0)
+let w1 = v(ck90)
+let w2 = v(ck180)
+let w3 = v(ck270)
 let wsa = v(start_a)
 let wsb = v(start_b)
-let wgate = v(cmpgated)
-let wcross = v(decide)
-let wcmp = v(cmpout)
+let wga = v(xmux.gated_a)
+let wgb = v(xmux.gated_b)
+let wgo = v(cmpgated)
 let wqclk = v(xmux.qclk)
 let whclk = v(xmux.hclk)
-let wsel0 = v(xmux.sel0)
-let wsel1 = v(xmux.sel1)
-let wsel2 = v(xmux.sel2)
-let wsel3 = v(xmux.sel3)
-let wdac0 = v(dac0)
-let wdac1 = v(dac1)
-let wdac2 = v(dac2)
-let wdac3 = v(dac3)
-let wdac4 = v(dac4)
-let wsela = v(sel_a)
-let rck0 = vector(260)*0
-let nck0 = 0
-let rck90 = vector(260)*0
-let nck90 = 0
-let rck180 = vector(260)*0
-let nck180 = 0
-let rck270 = vector(260)*0
-let nck270 = 0
-let rsa = vector(260)*0
+let wda = v(decide_a)
+let wdb = v(decide_b)
+let ws0 = v(xmux.sel0)
+let ws1 = v(xmux.sel1)
+let ws2 = v(xmux.sel2)
+let ws3 = v(xmux.sel3)
+let wta = (v(tapa0) gt vh) + 2*(v(tapa1) gt vh) + 4*(v(tapa2) gt vh) + 8*(v(tapa3) gt vh) + 16*(v(tapa4) gt vh)
+let wtb = (v(tapb0) gt vh) + 2*(v(tapb1) gt vh) + 4*(v(tapb2) gt vh) + 8*(v(tapb3) gt vh) + 16*(v(tapb4) gt vh)
+let wva = v(vdac_a)
+let wvb = v(vdac_b)
+let wref = v(vref)
+let m = 120
+let rph = vector(4*m)*0
+let np0 = 0
+let np1 = 0
+let np2 = 0
+let np3 = 0
+let rsa = vector(m)*0
+let fsa = vector(m)*0
+let rsb = vector(m)*0
+let fsb = vector(m)*0
 let nsa = 0
-let rsb = vector(260)*0
-let nsb = 0
-let rgate = vector(260)*0
-let ngate = 0
-let rcross = vector(260)*0
-let ncross = 0
-let rcmp = vector(260)*0
-let ncmp = 0
-let rqclk = vector(260)*0
-let nqclk = 0
-let rhclk = vector(260)*0
-let nhclk = 0
-let fsa = vector(260)*0
 let msa = 0
-let fsb = vector(260)*0
+let nsb = 0
 let msb = 0
-let rsel = vector(260)*0
+let rga = vector(m)*0
+let rgb = vector(m)*0
+let nga = 0
+let ngb = 0
+let rgo = vector(m)*0
+let fgo = vector(m)*0
+let ngo = 0
+let mgo = 0
+let rq = vector(m)*0
+let nq = 0
+let rh = vector(m)*0
+let nh = 0
+let rsel = vector(4*m)*0
 let nsel = 0
-let rdac = vector(260)*0
-let ndac = 0
-let rsela = vector(260)*0
-let nsela = 0
+let xa = vector(m)*0
+let xai = vector(m)*0
+let nxa = 0
+let xb = vector(m)*0
+let xbi = vector(m)*0
+let nxb = 0
+let cta = vector(m)*0
+let ctai = vector(m)*0
+let ctafs = vector(m)*0
+let ncta = 0
+let ctb = vector(m)*0
+let ctbi = vector(m)*0
+let ctbfs = vector(m)*0
+let nctb = 0
+let above_mv = -1000
+let lasta = 0
+let lastb = 0
 let i = 1
 while i < n
+  let dt = t[i] - t[i-1]
   if t[i] > 2.1e-9
-    let dt = t[i] - t[i-1]
-    if wck0[i-1] < vh & wck0[i] >= vh
-      let rck0[nck0] = t[i-1] + (vh - wck0[i-1])*dt/(wck0[i] - wck0[i-1])
-      let nck0 = nck0 + 1
+    if w0[i-1] < vh & w0[i] >= vh
+      let rph[0*m + np0] = t[i-1] + (vh - w0[i-1])*dt/(w0[i] - w0[i-1])
+      let np0 = np0 + 1
     end
-    if wck90[i-1] < vh & wck90[i] >= vh
-      let rck90[nck90] = t[i-1] + (vh - wck90[i-1])*dt/(wck90[i] - wck90[i-1])
-      let nck90 = nck90 + 1
+    if w1[i-1] < vh & w1[i] >= vh
+      let rph[1*m + np1] = t[i-1] + (vh - w1[i-1])*dt/(w1[i] - w1[i-1])
+      let np1 = np1 + 1
     end
-    if wck180[i-1] < vh & wck180[i] >= vh
-      let rck180[nck180] = t[i-1] + (vh - wck180[i-1])*dt/(wck180[i] - wck180[i-1])
-      let nck180 = nck180 + 1
+    if w2[i-1] < vh & w2[i] >= vh
+      let rph[2*m + np2] = t[i-1] + (vh - w2[i-1])*dt/(w2[i] - w2[i-1])
+      let np2 = np2 + 1
     end
-    if wck270[i-1] < vh & wck270[i] >= vh
-      let rck270[nck270] = t[i-1] + (vh - wck270[i-1])*dt/(wck270[i] - wck270[i-1])
-      let nck270 = nck270 + 1
+    if w3[i-1] < vh & w3[i] >= vh
+      let rph[3*m + np3] = t[i-1] + (vh - w3[i-1])*dt/(w3[i] - w3[i-1])
+      let np3 = np3 + 1
     end
     if wsa[i-1] < vh & wsa[i] >= vh
       let rsa[nsa] = t[i-1] + (vh - wsa[i-1])*dt/(wsa[i] - wsa[i-1])
       let nsa = nsa + 1
     end
-    if wsb[i-1] < vh & wsb[i] >= vh
-      let rsb[nsb] = t[i-1] + (vh - wsb[i-1])*dt/(wsb[i] - wsb[i-1])
-      let nsb = nsb + 1
-    end
-    if wgate[i-1] < vh & wgate[i] >= vh
-      let rgate[ngate] = t[i-1] + (vh - wgate[i-1])*dt/(wgate[i] - wgate[i-1])
-      let ngate = ngate + 1
-    end
-    if wcross[i-1] < vh & wcross[i] >= vh
-      let rcross[ncross] = t[i-1] + (vh - wcross[i-1])*dt/(wcross[i] - wcross[i-1])
-      let ncross = ncross + 1
-    end
-    if wcmp[i-1] < vh & wcmp[i] >= vh
-      let rcmp[ncmp] = t[i-1] + (vh - wcmp[i-1])*dt/(wcmp[i] - wcmp[i-1])
-      let ncmp = ncmp + 1
-    end
-    if wqclk[i-1] < vh & wqclk[i] >= vh
-      let rqclk[nqclk] = t[i-1] + (vh - wqclk[i-1])*dt/(wqclk[i] - wqclk[i-1])
-      let nqclk = nqclk + 1
-    end
-    if whclk[i-1] < vh & whclk[i] >= vh
-      let rhclk[nhclk] = t[i-1] + (vh - whclk[i-1])*dt/(whclk[i] - whclk[i-1])
-      let nhclk = nhclk + 1
-    end
     if wsa[i-1] >= vh & wsa[i] < vh
       let fsa[msa] = t[i-1] + (vh - wsa[i-1])*dt/(wsa[i] - wsa[i-1])
       let msa = msa + 1
+    end
+    if wsb[i-1] < vh & wsb[i] >= vh
+      let rsb[nsb] = t[i-1] + (vh - wsb[i-1])*dt/(wsb[i] - wsb[i-1])
+      let nsb = nsb + 1
     end
     if wsb[i-1] >= vh & wsb[i] < vh
       let fsb[msb] = t[i-1] + (vh - wsb[i-1])*dt/(wsb[i] - wsb[i-1])
       let msb = msb + 1
     end
-    if (wsel0[i-1] - vh)*(wsel0[i] - vh) < 0
-      let rsel[nsel] = t[i-1] + (vh - wsel0[i-1])*dt/(wsel0[i] - wsel0[i-1])
+    if wga[i-1] < vh & wga[i] >= vh
+      let rga[nga] = t[i-1] + (vh - wga[i-1])*dt/(wga[i] - wga[i-1])
+      let nga = nga + 1
+    end
+    if wgb[i-1] < vh & wgb[i] >= vh
+      let rgb[ngb] = t[i-1] + (vh - wgb[i-1])*dt/(wgb[i] - wgb[i-1])
+      let ngb = ngb + 1
+    end
+    if wgo[i-1] < vh & wgo[i] >= vh
+      let rgo[ngo] = t[i-1] + (vh - wgo[i-1])*dt/(wgo[i] - wgo[i-1])
+      let ngo = ngo + 1
+    end
+    if wgo[i-1] >= vh & wgo[i] < vh & ngo > 0
+      let fgo[mgo] = t[i-1] + (vh - wgo[i-1])*dt/(wgo[i] - wgo[i-1])
+      let mgo = mgo + 1
+    end
+    if wqclk[i-1] < vh & wqclk[i] >= vh
+      let rq[nq] = t[i-1] + (vh - wqclk[i-1])*dt/(wqclk[i] - wqclk[i-1])
+      let nq = nq + 1
+    end
+    if whclk[i-1] < vh & whclk[i] >= vh
+      let rh[nh] = t[i-1] + (vh - whclk[i-1])*dt/(whclk[i] - whclk[i-1])
+      let nh = nh + 1
+    end
+    if (ws0[i-1] - vh)*(ws0[i] - vh) < 0
+      let rsel[nsel] = t[i]
       let nsel = nsel + 1
     end
-    if (wsel1[i-1] - vh)*(wsel1[i] - vh) < 0
-      let rsel[nsel] = t[i-1] + (vh - wsel1[i-1])*dt/(wsel1[i] - wsel1[i-1])
+    if (ws1[i-1] - vh)*(ws1[i] - vh) < 0
+      let rsel[nsel] = t[i]
       let nsel = nsel + 1
     end
-    if (wsel2[i-1] - vh)*(wsel2[i] - vh) < 0
-      let rsel[nsel] = t[i-1] + (vh - wsel2[i-1])*dt/(wsel2[i] - wsel2[i-1])
+    if (ws2[i-1] - vh)*(ws2[i] - vh) < 0
+      let rsel[nsel] = t[i]
       let nsel = nsel + 1
     end
-    if (wsel3[i-1] - vh)*(wsel3[i] - vh) < 0
-      let rsel[nsel] = t[i-1] + (vh - wsel3[i-1])*dt/(wsel3[i] - wsel3[i-1])
+    if (ws3[i-1] - vh)*(ws3[i] - vh) < 0
+      let rsel[nsel] = t[i]
       let nsel = nsel + 1
     end
-    if (wdac0[i-1] - vh)*(wdac0[i] - vh) < 0
-      let rdac[ndac] = t[i-1] + (vh - wdac0[i-1])*dt/(wdac0[i] - wdac0[i-1])
-      let ndac = ndac + 1
+    if wda[i-1] < vh & wda[i] >= vh
+      let xa[nxa] = t[i]
+      let xai[nxa] = i
+      let nxa = nxa + 1
     end
-    if (wdac1[i-1] - vh)*(wdac1[i] - vh) < 0
-      let rdac[ndac] = t[i-1] + (vh - wdac1[i-1])*dt/(wdac1[i] - wdac1[i-1])
-      let ndac = ndac + 1
+    if wdb[i-1] < vh & wdb[i] >= vh
+      let xb[nxb] = t[i]
+      let xbi[nxb] = i
+      let nxb = nxb + 1
     end
-    if (wdac2[i-1] - vh)*(wdac2[i] - vh) < 0
-      let rdac[ndac] = t[i-1] + (vh - wdac2[i-1])*dt/(wdac2[i] - wdac2[i-1])
-      let ndac = ndac + 1
+    if wta[i-1] <> wta[i] & t[i] - lasta > 300e-12
+      let cta[ncta] = t[i]
+      let ctai[ncta] = i
+      let ctafs[ncta] = wta[i-1]
+      let ncta = ncta + 1
     end
-    if (wdac3[i-1] - vh)*(wdac3[i] - vh) < 0
-      let rdac[ndac] = t[i-1] + (vh - wdac3[i-1])*dt/(wdac3[i] - wdac3[i-1])
-      let ndac = ndac + 1
+    if wta[i-1] <> wta[i]
+      let lasta = t[i]
     end
-    if (wdac4[i-1] - vh)*(wdac4[i] - vh) < 0
-      let rdac[ndac] = t[i-1] + (vh - wdac4[i-1])*dt/(wdac4[i] - wdac4[i-1])
-      let ndac = ndac + 1
+    if wtb[i-1] <> wtb[i] & t[i] - lastb > 300e-12
+      let ctb[nctb] = t[i]
+      let ctbi[nctb] = i
+      let ctbfs[nctb] = wtb[i-1]
+      let nctb = nctb + 1
     end
-    if (wsela[i-1] - vh)*(wsela[i] - vh) < 0
-      let rsela[nsela] = t[i-1] + (vh - wsela[i-1])*dt/(wsela[i] - wsela[i-1])
-      let nsela = nsela + 1
+    if wtb[i-1] <> wtb[i]
+      let lastb = t[i]
+    end
+    if (wva[i] - wref[i])*1e3 > above_mv
+      let above_mv = (wva[i] - wref[i])*1e3
+    end
+    if (wvb[i] - wref[i])*1e3 > above_mv
+      let above_mv = (wvb[i] - wref[i])*1e3
     end
   end
   let i = i + 1
 end
+let nph = vector(4)
+let nph[0] = np0
+let nph[1] = np1
+let nph[2] = np2
+let nph[3] = np3
+print nph nsa nsb nga ngb ngo nq nh nsel nxa nxb ncta nctb
 
-* ramps in time order, both capacitors
+* a full-scale step is a change between taps 0 and 31, judged 300 ps after
+* the first bit moves
+let j = 0
+while j < ncta
+  let ii = ctai[j]
+  while ii < n - 1 & t[ii] < cta[j] + 300e-12
+    let ii = ii + 1
+  end
+  let ctafs[j] = abs(wta[ii] - ctafs[j]) eq 31
+  let j = j + 1
+end
+let j = 0
+while j < nctb
+  let ii = ctbi[j]
+  while ii < n - 1 & t[ii] < ctb[j] + 300e-12
+    let ii = ii + 1
+  end
+  let ctbfs[j] = abs(wtb[ii] - ctbfs[j]) eq 31
+  let j = j + 1
+end
+
+* ramps in time order, both channels
 let nramp = nsa + nsb
 let rs = vector(nramp)*0
 let re = vector(nramp)*0
-let rcap = vector(nramp)*0
+let rch = vector(nramp)*0
 let ia = 0
 let ib = 0
 let k = 0
@@ -369,7 +406,7 @@ while k < nramp
     if ia < msa
       let re[k] = fsa[ia]
     end
-    let rcap[k] = 0
+    let rch[k] = 0
     let ia = ia + 1
   else
     let rs[k] = tb
@@ -377,84 +414,93 @@ while k < nramp
     if ib < msb
       let re[k] = fsb[ib]
     end
-    let rcap[k] = 1
+    let rch[k] = 1
     let ib = ib + 1
   end
   let k = k + 1
 end
 
-* per ramp: phase, start delay, edges and the expected quadrant
-let bad_starts = 0
-let wrong_phase = 0
-let delaysum = vector(4)*0
-let delaycount = vector(4)*0
+* phase, start delay and gated edge of each ramp
+let dsum = vector(8)*0
+let dsq = vector(8)*0
+let dmin = vector(8)+1
+let dmax = vector(8)*0
+let dcnt = vector(8)*0
 let pedge = vector(nramp)*0
-let pphase = vector(nramp)*0
+let pph = vector(nramp)*0
 let pgate = vector(nramp)*0
-let pcross = vector(nramp)*0
-let poffset = vector(nramp)*0
-let ptap = vector(nramp)*0
-let pfirst = vector(nramp)*0
-let expect = 0
-let kill_ps = 0
+let clear_max_ps = 0
 let k = 0
 while k < nramp
   let best = 1
   let p = -1
-  let j = 0
-  while j < nck0
-    if rck0[j] < rs[k] & rs[k] - rck0[j] < best
-      let best = rs[k] - rck0[j]
-      let p = 0
+  let ph = 0
+  while ph < 4
+    let j = 0
+    while j < nph[ph]
+      let e = rph[ph*m + j]
+      if e < rs[k] & rs[k] - e < best
+        let best = rs[k] - e
+        let p = ph
+      end
+      let j = j + 1
     end
-    let j = j + 1
+    let ph = ph + 1
   end
-  let j = 0
-  while j < nck90
-    if rck90[j] < rs[k] & rs[k] - rck90[j] < best
-      let best = rs[k] - rck90[j]
-      let p = 1
-    end
-    let j = j + 1
-  end
-  let j = 0
-  while j < nck180
-    if rck180[j] < rs[k] & rs[k] - rck180[j] < best
-      let best = rs[k] - rck180[j]
-      let p = 2
-    end
-    let j = j + 1
-  end
-  let j = 0
-  while j < nck270
-    if rck270[j] < rs[k] & rs[k] - rck270[j] < best
-      let best = rs[k] - rck270[j]
-      let p = 3
-    end
-    let j = j + 1
-  end
-  let pphase[k] = p
+  let pph[k] = p
   let pedge[k] = rs[k] - best
-  if p >= 0
-    let delaysum[p] = delaysum[p] + best
-    let delaycount[p] = delaycount[p] + 1
-  end
-  if k > 0
-    let gap = rs[k] - rs[k-1]
-    if gap < 0.7e-9 | gap > 1.3e-9
-      let bad_starts = bad_starts + 1
+  if p >= 0 & rs[k] < tlost0
+    let g = 2*p + rch[k]
+    let dsum[g] = dsum[g] + best
+    let dcnt[g] = dcnt[g] + 1
+    if best < dmin[g]
+      let dmin[g] = best
     end
-    if rcap[k] = rcap[k-1]
-      let bad_starts = bad_starts + 1
-    end
-    if re[k-1] > rs[k]
-      let bad_starts = bad_starts + 1
+    if best > dmax[g]
+      let dmax[g] = best
     end
   end
-  if k >= 2 & k - 2 < length(codes)
-    let c = codes[k-2]
+  let g = -1
+  if rch[k] = 0
+    let j = nga - 1
+    while j >= 0
+      if rga[j] > rs[k]
+        let g = rga[j]
+      end
+      let j = j - 1
+    end
+  else
+    let j = ngb - 1
+    while j >= 0
+      if rgb[j] > rs[k]
+        let g = rgb[j]
+      end
+      let j = j - 1
+    end
+  end
+  let pgate[k] = g
+  if g > 0 & re[k] > g & (re[k] - g)*1e12 > clear_max_ps
+    let clear_max_ps = (re[k] - g)*1e12
+  end
+  let k = k + 1
+end
+
+* starts against the commanded sequence, up to the lost edge
+let k0 = 0
+while pgate[k0] < 2.03e-9 & k0 < nramp - 1
+  let k0 = k0 + 1
+end
+let bad_starts = 0
+let expect = 0
+let k = k0 + 1
+while k < nramp
+  if rs[k] < tlost0
+    let jc = k - k0 - 2
+    let c = 0
+    if jc >= 0
+      let c = codes[jc]
+    end
     let target = floor(c/32 + 0.01)
-    let ptap[k] = c - 32*target
     if abs(target - expect) = 2
       let expect = expect + 1
       if expect > 3
@@ -463,86 +509,114 @@ while k < nramp
     else
       let expect = target
     end
-    if k >= 3
-      let cp = codes[k-3]
-      if floor(cp/32 + 0.01) <> target
-        let pfirst[k] = 1
-      end
+    if pph[k] <> expect
+      let bad_starts = bad_starts + 1
     end
-  end
-  if p <> expect
-    let wrong_phase = wrong_phase + 1
-  end
-  let g = -1
-  let j = ngate - 1
-  while j >= 0
-    if rgate[j] > rs[k]
-      let g = rgate[j]
+    if rch[k] = rch[k-1]
+      let bad_starts = bad_starts + 1
     end
-    let j = j - 1
-  end
-  let x = -1
-  let j = ncross - 1
-  while j >= 0
-    if rcross[j] > rs[k]
-      let x = rcross[j]
+    let gap = (pedge[k] - pedge[k-1])*1e12
+    if gap < 700 | gap > 1300
+      let bad_starts = bad_starts + 1
     end
-    let j = j - 1
-  end
-  let cm = -1
-  let j = ncmp - 1
-  while j >= 0
-    if rcmp[j] > rs[k]
-      let cm = rcmp[j]
-    end
-    let j = j - 1
-  end
-  let pgate[k] = g
-  let pcross[k] = x
-  let poffset[k] = g - pedge[k]
-  if g < 0 | x < 0 | cm < 0
-    let bad_starts = bad_starts + 1
-  end
-  if k < nramp - 1
-    if g > rs[k+1]
+    if pgate[k-1] < 0 | pgate[k-1] > rs[k] + 300e-12
       let bad_starts = bad_starts + 1
     end
   end
-  if cm > 0 & re[k] - cm > kill_ps*1e-12
-    let kill_ps = (re[k] - cm)*1e12
+  let k = k + 1
+end
+let gated_before = 0
+let j = 0
+while j < ngo
+  if rgo[j] > pgate[k0] - 1e-12 & rgo[j] < tlost0
+    let gated_before = gated_before + 1
+  end
+  let j = j + 1
+end
+let ramps_before = 0
+let k = k0
+while k < nramp
+  if rs[k] < tlost0
+    let ramps_before = ramps_before + 1
   end
   let k = k + 1
 end
-let extra_gated = ngate - nramp
-let bad_starts = bad_starts + abs(extra_gated)
-let nramps = nramp
-print nramps bad_starts wrong_phase extra_gated kill_ps
+let extra_gated = gated_before - ramps_before
+let missing_or_extra = bad_starts + abs(extra_gated)
+echo "starts_checked = $&ramps_before"
+echo "missing_or_extra = $&missing_or_extra"
 
-* start delay from each phase edge, and the skew
-let phases_missing = 0
+* recovery from the lost edge: every ramp after it alternates, one a cycle
+let after_bad = 0
+let after_ramps = 0
+let k = 1
+while k < nramp
+  if rs[k] > tlost1 + 1e-9
+    let after_ramps = after_ramps + 1
+    if rch[k] = rch[k-1]
+      let after_bad = after_bad + 1
+    end
+    let gap = (pedge[k] - pedge[k-1])*1e12
+    if gap < 700 | gap > 1300
+      let after_bad = after_bad + 1
+    end
+    if pgate[k] < 0
+      let after_bad = after_bad + 1
+    end
+  end
+  let k = k + 1
+end
+echo "lost_edge_ramps_after = $&after_ramps"
+echo "lost_edge_bad_after = $&after_bad"
+
+* start delay from the phase edge, each phase and channel
+let groups_missing = 0
 let ph = 0
-while ph < 4
-  if delaycount[ph] = 0
-    let phases_missing = phases_missing + 1
-    let delaycount[ph] = 1
-    let delaysum[ph] = 1
+while ph < 8
+  if dcnt[ph] = 0
+    let groups_missing = groups_missing + 1
+    let dcnt[ph] = 1
   end
   let ph = ph + 1
 end
-print phases_missing
-let start_delay_ps = delaysum/delaycount*1e12
-let start_delay0_ps = start_delay_ps[0]
-let start_delay90_ps = start_delay_ps[1]
-let start_delay180_ps = start_delay_ps[2]
-let start_delay270_ps = start_delay_ps[3]
-let start_skew_ps = maximum(start_delay_ps) - minimum(start_delay_ps)
-print start_delay0_ps start_delay90_ps start_delay180_ps start_delay270_ps start_skew_ps
+let davg = dsum/dcnt*1e12
+let start_a0_ps = davg[0]
+let start_b0_ps = davg[1]
+let start_a90_ps = davg[2]
+let start_b90_ps = davg[3]
+let start_a180_ps = davg[4]
+let start_b180_ps = davg[5]
+let start_a270_ps = davg[6]
+let start_b270_ps = davg[7]
+echo "start_a0_ps = $&start_a0_ps"
+echo "start_b0_ps = $&start_b0_ps"
+echo "start_a90_ps = $&start_a90_ps"
+echo "start_b90_ps = $&start_b90_ps"
+echo "start_a180_ps = $&start_a180_ps"
+echo "start_b180_ps = $&start_b180_ps"
+echo "start_a270_ps = $&start_a270_ps"
+echo "start_b270_ps = $&start_b270_ps"
+let abmax = 0
+let ph = 0
+while ph < 4
+  if dsum[2*ph] > 0 & dsum[2*ph+1] > 0
+    if abs(davg[2*ph] - davg[2*ph+1]) > abmax
+      let abmax = abs(davg[2*ph] - davg[2*ph+1])
+    end
+  end
+  let ph = ph + 1
+end
+let spread = (maximum(dmax) - minimum(dmin))*1e12
+echo "start_ab_skew_ps = $&abmax"
+echo "start_spread_ps = $&spread"
+echo "start_groups_missing = $&groups_missing"
 
 * quadrant select changes after the phase edge of their cycle
 let selmin = 1
 let selmax = 0
 let j = 0
 while j < nsel
+  let d = -1
   let k = 0
   while k < nramp
     if pedge[k] < rsel[j]
@@ -550,7 +624,7 @@ while j < nsel
     end
     let k = k + 1
   end
-  if d < selmin
+  if d > 0 & d < selmin
     let selmin = d
   end
   if d > selmax
@@ -560,103 +634,209 @@ while j < nsel
 end
 let select_min_ps = selmin*1e12
 let select_max_ps = selmax*1e12
-let select_changes = nsel
-print select_changes select_min_ps select_max_ps
+echo "select_changes = $&nsel"
+echo "select_min_ps = $&select_min_ps"
+echo "select_max_ps = $&select_max_ps"
 
-* quadrant register sample against the next H clock
-let margin = 1
+* H against the quadrant register: the next H clock after each sample, and
+* the last H clock before it
+let hold = 1
+let setup = 1
 let q = 0
-while q < nqclk
-  let h = -1
-  let j = nhclk - 1
-  while j >= 0
-    if rhclk[j] > rqclk[q]
-      let h = rhclk[j]
-    end
-    let j = j - 1
-  end
-  if h > 0 & h - rqclk[q] < margin
-    let margin = h - rqclk[q]
-  end
-  let q = q + 1
-end
-let sample_margin_ps = margin*1e12
-print sample_margin_ps
-
-* tap change before the next crossing, and turn change before the next start
-let tapmin = 1
-let turnmin = 1
-let turnlate = 0
-let k = 0
-while k < nramp - 1
-  let td = -1
+while q < nq
   let j = 0
-  while j < ndac
-    if rdac[j] > pgate[k] & rdac[j] < pcross[k+1]
-      let td = rdac[j]
+  while j < nh
+    if rh[j] > rq[q] & rh[j] - rq[q] < hold
+      let hold = rh[j] - rq[q]
+    end
+    if rh[j] < rq[q] & rq[q] - rh[j] < setup
+      let setup = rq[q] - rh[j]
     end
     let j = j + 1
   end
-  let ts = -1
-  let j = nsela - 1
-  while j >= 0
-    if rsela[j] > re[k]
-      let ts = rsela[j]
-    end
-    let j = j - 1
-  end
-  if td > 0 & pcross[k+1] - td < tapmin
-    let tapmin = pcross[k+1] - td
-  end
-  if ts > 0 & rs[k+1] - ts < turnmin
-    let turnmin = rs[k+1] - ts
-  end
-  let k = k + 1
+  let q = q + 1
 end
-let tap_margin_ps = tapmin*1e12
-let turn_margin_ps = turnmin*1e12
-print tap_margin_ps turn_margin_ps
+let h_hold_ps = hold*1e12
+let h_setup_ps = setup*1e12
+echo "h_hold_ps = $&h_hold_ps"
+echo "h_setup_ps = $&h_setup_ps"
 
-* first edge after each quadrant boundary against the settled edge of the
-* same tap, in the same part of the run
-let boundary_error_ps = 0
-let boundary_steps = 0
-let k = 3
-while k < nramp
-  if pfirst[k] = 1 & k - 2 < length(codes)
-    let kl = 0
-    if k >= latestart
-      let kl = 1
+* gated edge to start fall, and the cmpgated pulse
+echo "clear_max_ps = $&clear_max_ps"
+let wmin = 1
+let wmax = 0
+let j = 0
+while j < mgo
+  let w = fgo[j] - rgo[j]
+  if w < wmin
+    let wmin = w
+  end
+  if w > wmax
+    let wmax = w
+  end
+  let j = j + 1
+end
+let pulse_min_ps = wmin*1e12
+let pulse_max_ps = wmax*1e12
+echo "pulse_min_ps = $&pulse_min_ps"
+echo "pulse_max_ps = $&pulse_max_ps"
+
+* tap register change after its channel's gated edge
+let tapmin = 1
+let tapmax = 0
+let j = 0
+while j < ncta
+  let g = -1
+  let k = 0
+  while k < nga
+    if rga[k] < cta[j]
+      let g = rga[k]
     end
-    let sum = 0
-    let cnt = 0
-    let j = 3
-    while j < nramp
-      let jl = 0
-      if j >= latestart
-        let jl = 1
-      end
-      if pfirst[j] = 0 & ptap[j] = ptap[k] & jl = kl & j - 2 < length(codes)
-        let sum = sum + poffset[j]
-        let cnt = cnt + 1
-      end
-      let j = j + 1
+    let k = k + 1
+  end
+  if g > 0 & cta[j] - g < 1e-9
+    let tapmin = min(tapmin, cta[j] - g)
+    let tapmax = max(tapmax, cta[j] - g)
+  end
+  let j = j + 1
+end
+let j = 0
+while j < nctb
+  let g = -1
+  let k = 0
+  while k < ngb
+    if rgb[k] < ctb[j]
+      let g = rgb[k]
     end
-    if cnt > 0
-      let err = (poffset[k] - sum/cnt)*1e12
-      let boundary_steps = boundary_steps + 1
-      if abs(err) > abs(boundary_error_ps)
-        let boundary_error_ps = err
+    let k = k + 1
+  end
+  if g > 0 & ctb[j] - g < 1e-9
+    let tapmin = min(tapmin, ctb[j] - g)
+    let tapmax = max(tapmax, ctb[j] - g)
+  end
+  let j = j + 1
+end
+let tap_min_ps = tapmin*1e12
+let tap_max_ps = tapmax*1e12
+echo "tap_min_ps = $&tap_min_ps"
+echo "tap_max_ps = $&tap_max_ps"
+
+* VDAC at each crossing against its ideal tap, and settling after each
+* full-scale step against the level at the channel's next crossing
+let err = 0
+let j = 0
+while j < nxa
+  if xa[j] < tlost0 | xa[j] > tlost1 + 2e-9
+    let ii = xai[j]
+    let ea = abs(wva[ii] - wref[ii]*(152 - wta[ii])/160)*1e3
+    if ea > err
+      let err = ea
+    end
+  end
+  let j = j + 1
+end
+let j = 0
+while j < nxb
+  let ib = xbi[j]
+  let eb = abs(wvb[ib] - wref[ib]*(152 - wtb[ib])/160)*1e3
+  if eb > err
+    let err = eb
+  end
+  let j = j + 1
+end
+echo "vdac_error_mv = $&err"
+let settle = 0
+let margin = 1
+let other = 0
+let steps = 0
+let j = 0
+while j < ncta
+  if ctafs[j] = 1
+    let x = -1
+    let k = nxa - 1
+    while k >= 0
+      if xa[k] > cta[j]
+        let x = xai[k]
+      end
+      let k = k - 1
+    end
+    if x > 0
+      let steps = steps + 1
+      let vfin = wva[x]
+      let ii = ctai[j]
+      let last = ii
+      while ii < x
+        if abs(wva[ii] - vfin) > 0.5e-3
+          let last = ii
+        end
+        let ii = ii + 1
+      end
+      let settle = max(settle, t[last] - cta[j])
+      let margin = min(margin, t[x] - t[last])
+      let ii = ctai[j]
+      let vb0 = wvb[ii]
+      let stop = ii + 1
+      while stop < n & wtb[stop] = wtb[ii] & t[stop] < cta[j] + 1e-9
+        let stop = stop + 1
+      end
+      while ii < stop
+        let other = max(other, abs(wvb[ii] - vb0))
+        let ii = ii + 1
       end
     end
   end
-  let k = k + 1
+  let j = j + 1
 end
-print boundary_steps boundary_error_ps
+let j = 0
+while j < nctb
+  if ctbfs[j] = 1
+    let x = -1
+    let k = nxb - 1
+    while k >= 0
+      if xb[k] > ctb[j]
+        let x = xbi[k]
+      end
+      let k = k - 1
+    end
+    if x > 0
+      let steps = steps + 1
+      let vfin = wvb[x]
+      let ii = ctbi[j]
+      let last = ii
+      while ii < x
+        if abs(wvb[ii] - vfin) > 0.5e-3
+          let last = ii
+        end
+        let ii = ii + 1
+      end
+      let settle = max(settle, t[last] - ctb[j])
+      let margin = min(margin, t[x] - t[last])
+      let ii = ctbi[j]
+      let va0 = wva[ii]
+      let stop = ii + 1
+      while stop < n & wta[stop] = wta[ii] & t[stop] < ctb[j] + 1e-9
+        let stop = stop + 1
+      end
+      while ii < stop
+        let other = max(other, abs(wva[ii] - va0))
+        let ii = ii + 1
+      end
+    end
+  end
+  let j = j + 1
+end
+let settle_ps = settle*1e12
+let settle_margin_ps = margin*1e12
+let other_tree_mv = other*1e3
+echo "full_scale_steps = $&steps"
+echo "settle_ps = $&settle_ps"
+echo "settle_margin_ps = $&settle_margin_ps"
+echo "other_tree_mv = $&other_tree_mv"
+echo "vdac_above_vref_mv = $&above_mv"
 
-* supply current of the multiplexer
-meas tran imux avg i(Vsupmux) from=3n to=40n
+meas tran imux avg i(Vsupmux) from=3n to=39n
 let qmux_ua = imux*1e6
-print qmux_ua
+echo "qmux_ua = $&qmux_ua"
+rusage cputime
 .endc
 .end

@@ -1,4 +1,4 @@
-* Comparator delay, pulse and recovery across the comparison window
+* Comparator delay, recovery, current, gain and input capacitance at the ends of the window
 
 .include ../spice/comp.spice
 
@@ -11,95 +11,129 @@ ibias biassupply ncomp dc 24u
 xbias ncomp ncomp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cbias ncomp 0 10f
 
-* CIN as the ramp delivers it, one cycle a nanosecond: from 1.0 V at 0.8 mV/ps until 300 ps
-* after the crossing, held for 100 ps while the turn changes, then precharged back to 1.0 V
-* in 50 ps. Three cycles at the top tap, then three at the bottom tap, then a ramp that stays
-* far below the bottom tap for 700 ps, which must give one pulse only.
-vcin cins 0 pwl(0 1.0
-+ 1n 1.0 1.36n 0.712 1.46n 0.712 1.51n 1.0
-+ 2n 1.0 2.36n 0.712 2.46n 0.712 2.51n 1.0
-+ 3n 1.0 3.36n 0.712 3.46n 0.712 3.51n 1.0
-+ 4n 1.0 4.6n 0.52 4.7n 0.52 4.75n 1.0
-+ 5n 1.0 5.6n 0.52 5.7n 0.52 5.75n 1.0
-+ 6n 1.0 6.6n 0.52 6.7n 0.52 6.75n 1.0
-+ 8n 1.0 8.8n 0.36 9.5n 0.36 9.55n 1.0 10n 1.0)
-rcin cins cin 200
-ccin cin 0 20f
+* Ramp input, one cycle every two nanoseconds, as each channel runs
+* Each ramp falls from 1.00 V at 0.8 mV/ps until 400 ps past its crossing and is reset in
+* 100 ps. Three cycles at tap 0 (crossing 60 ps after the start), then three at tap 31
+* (crossing 302.5 ps after the start, running on to 0.438 V). The source steps down by the
+* slope times 200 ohm and the node's 340 fF at each start, so that the node itself falls at
+* the full slope from the start. vshift stays at zero in the transient and moves the ramp in
+* the DC sweep for the gain.
+vramp ramps shift pwl(0 1.0
++ 1000p 1.0 1001p 0.9456 1460p 0.5784 1560p 1.0
++ 3000p 1.0 3001p 0.9456 3460p 0.5784 3560p 1.0
++ 5000p 1.0 5001p 0.9456 5460p 0.5784 5560p 1.0
++ 7000p 1.0 7001p 0.9456 7702.5p 0.3844 7802.5p 1.0
++ 9000p 1.0 9001p 0.9456 9702.5p 0.3844 9802.5p 1.0
++ 11000p 1.0 11001p 0.9456 11702.5p 0.3844 11802.5p 1.0)
+vshift shift 0 dc 0
+rramp ramps rampr 200
+vsense rampr ramp dc 0
+cramp ramp 0 300f
 
-* Threshold at the top tap for two cycles, then at the bottom tap, behind the string
-vdacs vdacs 0 pwl(0 0.952 3.8n 0.952 3.85n 0.758)
+* Threshold behind the tree, tap 0 until the third cycle has ended, then tap 31
+vdacs vdacs dshift pwl(0 0.952 6.6n 0.952 6.65n 0.758)
+vdshift dshift 0 dc 0
 rdac vdacs vdac 1k
 cdac vdac 0 20f
 
-xcomp cin vdac ncomp cmpout vdd 0 comp
+xcomp ramp vdac ncomp out vdd 0 comp
 
 * Multiplexer gate input and wiring
-cload cmpout 0 10f
+cload out 0 10f
 
-.save v(cin) v(vdac) v(cmpout) v(xcomp.x) v(xcomp.o1) v(xcomp.e2) v(xcomp.e3) v(vdd) i(vvdd)
-.tran 10p 10n 0 10p
+.save v(ramp) v(vdac) v(out) v(xcomp.da) v(xcomp.db) i(vsense) i(vvdd) v(vdd)
+.tran 1p 13n 0 5p
 
 .control
 run
 let half = 0.5*v(vdd)[0]
 
-* Delay from the crossing at the comparator's own inputs to cmpout at half supply, second
-* cycle at each tap
-meas tran cross_top when v(cin)=v(vdac) fall=1 td=2n
-meas tran out_top when v(cmpout)=$&half rise=1 td=2n
-meas tran end_top when v(cmpout)=$&half fall=1 td=2n
-meas tran cross_bottom when v(cin)=v(vdac) fall=1 td=5n
-meas tran out_bottom when v(cmpout)=$&half rise=1 td=5n
-meas tran end_bottom when v(cmpout)=$&half fall=1 td=5n
+* Delay from the crossing at the comparator's pins to out at half supply, second cycle at
+* each tap
+meas tran cross_top when v(ramp)=v(vdac) fall=1 td=2.5n
+meas tran out_top when v(out)=$&half rise=1 td=2.5n
+meas tran cross_bottom when v(ramp)=v(vdac) fall=1 td=8.5n
+meas tran out_bottom when v(out)=$&half rise=1 td=8.5n
 let delay_top = (out_top - cross_top)*1e12
 let delay_bottom = (out_bottom - cross_bottom)*1e12
 let delay_change = delay_top - delay_bottom
-let width_top = (end_top - out_top)*1e12
-let width_bottom = (end_bottom - out_bottom)*1e12
 
-* Recovery: CIN back within 10 mV of VREF to the output stage armed again, that is o1 back
-* above half supply, e3 below it and the delay chain's e2 above it, after which the next
-* crossing makes a full pulse. The margin runs to the next crossing, which comes 550 ps after
-* CIN is back at either tap.
-meas tran back_top when v(cin)=0.99 rise=1 td=2n
-meas tran o1_top when v(xcomp.o1)=$&half rise=1 td=$&back_top
-meas tran e3_top when v(xcomp.e3)=$&half fall=1 td=$&back_top
-meas tran e2_top when v(xcomp.e2)=$&half rise=1 td=$&back_top
-let armed_top = max(max(o1_top, e3_top), e2_top)
-meas tran next_top when v(cin)=v(vdac) fall=1 td=3n
-meas tran back_bottom when v(cin)=0.99 rise=1 td=5n
-meas tran o1_bottom when v(xcomp.o1)=$&half rise=1 td=$&back_bottom
-meas tran e3_bottom when v(xcomp.e3)=$&half fall=1 td=$&back_bottom
-meas tran e2_bottom when v(xcomp.e2)=$&half rise=1 td=$&back_bottom
-let armed_bottom = max(max(o1_bottom, e3_bottom), e2_bottom)
-meas tran next_bottom when v(cin)=v(vdac) fall=1 td=6n
-let recovery_top = (armed_top - back_top)*1e12
-let recovery_bottom = (armed_bottom - back_bottom)*1e12
-let margin_top = (next_top - armed_top)*1e12
-let margin_bottom = (next_bottom - armed_bottom)*1e12
+* Slope of the ramp node over the 20 ps before each crossing, and the threshold's sag at the
+* crossing, which the input pair draws through the tree's 1 kohm
+let slope_from_top = cross_top - 20e-12
+let slope_from_bottom = cross_bottom - 20e-12
+meas tran vs_top find v(ramp) at=$&slope_from_top
+meas tran vs_bottom find v(ramp) at=$&slope_from_bottom
+meas tran vx_top find v(vdac) at=$&cross_top
+meas tran vx_bottom find v(vdac) at=$&cross_bottom
+let slope_top = (vs_top - vx_top)/20e-3
+let slope_bottom = (vs_bottom - vx_bottom)/20e-3
+let sag_top = (0.952 - vx_top)*1e3
+let sag_bottom = (0.758 - vx_bottom)*1e3
 
-* Long stay below the threshold: from 100 ps after the first pulse has ended until CIN is
-* back, cmpout must stay low, and so must o1, which a sagging x can lift towards a second
-* pulse before cmpout shows it
-meas tran end_long when v(cmpout)=$&half fall=1 td=8n
-let quiet_long = end_long + 100e-12
-meas tran hold_peak max v(cmpout) from=$&quiet_long to=9.55n
-meas tran hold_o1_peak max v(xcomp.o1) from=$&quiet_long to=9.55n
+* Return: the reset ramp back above the threshold to out below half supply
+meas tran back_top when v(ramp)=v(vdac) rise=1 td=2.5n
+meas tran low_top when v(out)=$&half fall=1 td=2.5n
+meas tran back_bottom when v(ramp)=v(vdac) rise=1 td=8.5n
+meas tran low_bottom when v(out)=$&half fall=1 td=8.5n
+let return_top = (low_top - back_top)*1e12
+let return_bottom = (low_bottom - back_bottom)*1e12
+let return = max(return_top, return_bottom)
 
-meas tran ivdd avg i(vvdd) from=1n to=7n
+* While the ramp runs on below tap 31, out must stay high
+let hold_from = out_bottom + 50e-12
+meas tran hold_min min v(out) from=$&hold_from to=9.7025n
+
+* Input capacitance: the charge drawn through vsense while the ramp moves 20 mV, less the
+* 300 fF of the bench, at the crossing and 100 mV above and below tap 31
+meas tran ca_top when v(ramp)=0.962 fall=1 td=2.5n
+meas tran cb_top when v(ramp)=0.942 fall=1 td=2.5n
+meas tran q_top integ i(vsense) from=$&ca_top to=$&cb_top
+meas tran ca_bottom when v(ramp)=0.768 fall=1 td=8.5n
+meas tran cb_bottom when v(ramp)=0.748 fall=1 td=8.5n
+meas tran q_bottom integ i(vsense) from=$&ca_bottom to=$&cb_bottom
+meas tran ca_above when v(ramp)=0.868 fall=1 td=8.5n
+meas tran cb_above when v(ramp)=0.848 fall=1 td=8.5n
+meas tran q_above integ i(vsense) from=$&ca_above to=$&cb_above
+meas tran ca_below when v(ramp)=0.668 fall=1 td=8.5n
+meas tran cb_below when v(ramp)=0.648 fall=1 td=8.5n
+meas tran q_below integ i(vsense) from=$&ca_below to=$&cb_below
+let cin_top = (-q_top/0.02 - 300e-15)*1e15
+let cin_bottom = (-q_bottom/0.02 - 300e-15)*1e15
+let cin_above = (-q_above/0.02 - 300e-15)*1e15
+let cin_below = (-q_below/0.02 - 300e-15)*1e15
+
+meas tran ivdd avg i(vvdd) from=1n to=13n
 let current = -ivdd*1e6
 
 echo delay_top_ps = $&delay_top
 echo delay_bottom_ps = $&delay_bottom
 echo delay_change_ps = $&delay_change
-echo width_top_ps = $&width_top
-echo width_bottom_ps = $&width_bottom
-echo recovery_top_ps = $&recovery_top
-echo recovery_bottom_ps = $&recovery_bottom
-echo margin_top_ps = $&margin_top
-echo margin_bottom_ps = $&margin_bottom
-echo hold_peak_v = $&hold_peak
-echo hold_o1_peak_v = $&hold_o1_peak
+echo return_top_ps = $&return_top
+echo return_bottom_ps = $&return_bottom
+echo return_ps = $&return
+echo hold_min_v = $&hold_min
+echo cin_top_ff = $&cin_top
+echo cin_bottom_ff = $&cin_bottom
+echo cin_above_ff = $&cin_above
+echo cin_below_ff = $&cin_below
+echo slope_top_mv_ps = $&slope_top
+echo slope_bottom_mv_ps = $&slope_bottom
+echo sag_top_mv = $&sag_top
+echo sag_bottom_mv = $&sag_bottom
 echo current_ua = $&current
+
+* Preamplifier gain at the crossing, from DC sweeps of the ramp about each tap
+dc vshift -0.088 -0.008 0.5m
+let pdiff = v(xcomp.da) - v(xcomp.db)
+let slope = -deriv(pdiff)
+meas dc gain_top find slope when pdiff=0
+echo gain_top = $&gain_top
+alter vdshift dc = -0.194
+dc vshift -0.282 -0.202 0.5m
+let pdiff = v(xcomp.da) - v(xcomp.db)
+let slope = -deriv(pdiff)
+meas dc gain_bottom find slope when pdiff=0
+echo gain_bottom = $&gain_bottom
 .endc
 .end

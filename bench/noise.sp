@@ -10,35 +10,35 @@ vvdd vdd 0 {vdd}
 vvrefs vrefs 0 {vref}
 rvref vrefs vref 10
 
-* DAC at code 31, whose ramp runs longest before it crosses; its vfb tap biases the loop
-vd4 dac4 0 {vdd}
-vd3 dac3 0 {vdd}
-vd2 dac2 0 {vdd}
-vd1 dac1 0 {vdd}
-vd0 dac0 0 {vdd}
-xdac vref dac4 dac3 dac2 dac1 dac0 vdac vfb vdd 0 dac
+* Channel A's tree at code 31, whose ramp runs longest before it crosses, and B's at code 0;
+* the vfb tap biases the loop
+vtap tap 0 {vdd}
+xdac vref tap tap tap tap tap 0 0 0 0 0 vdac vdac_b vfb vdd 0 dac
 
 * Bias with the switched C_BIAS replaced by an rppd of about its average conductance (near
-* 4.1 kohm, from the loop bench). Its noise and the opamp's reach the sink through the 5 MHz
+* 5.3 kohm, from the loop bench). Its noise and the opamp's reach the sink through the 5 MHz
 * mirror filter and are negligible at the frequencies counted below.
 xbias sc sc vfb nbias ncasc ncomp idelay vdd 0 track_bias
-xrsc sc 0 0 rppd w=1u l=15.5u b=0
+xrsc sc 0 0 rppd w=1u l=20.2u b=0
 xdelay idelay idelay 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Capacitor A frozen at the crossing: sink steered onto it, its reset off, CIN on it. The
-* inductor holds CIN at the threshold for the operating point and is open for noise, so the
-* sink current noise integrates on the capacitor as it does during a real ramp.
-xramp vdd 0 vdd nbias ncasc vref cin vdd 0 ramp
+* Channel A frozen at the crossing: its sink steered onto its capacitor and its reset off,
+* channel B idle. The inductor holds the ramp node at the threshold for the operating point
+* and is open for noise, so the sink current noise integrates on the capacitor as it does
+* during a real ramp.
+xramp vdd 0 nbias ncasc vref ramp ramp_b vdd 0 ramp
 ehold hold 0 vdac 0 1
-lhold hold cin 1T
+lhold hold ramp 1T
 
 * Noise is referred to a zero-volt source in the comparator's threshold input
 vprobe vdac vdacin dc 0 ac 1
-xcomp cin vdacin ncomp cmpout vdd 0 comp
-ccmp cmpout 0 8f
+xcomp ramp vdacin ncomp out vdd 0 comp
+ccmp out 0 10f
+xcomp_b ramp_b vdac_b ncomp out_b vdd 0 comp
+ccmp_b out_b 0 10f
 
 * Capacitance of the running node, from its impedance at 1 GHz
-iprobe 0 cin dc 0 ac 0
+iprobe 0 ramp dc 0 ac 0
 
 .control
 * Slope at this corner: the sink current that the inductor carries over the node's capacitance
@@ -48,7 +48,7 @@ let span = v(vref) - v(vdac)
 alter @iprobe[acmag] = 1
 alter @vprobe[acmag] = 0
 ac lin 1 1g 1g
-let ctotal = 1/(2*pi*1e9*mag(v(cin)))
+let ctotal = 1/(2*pi*1e9*mag(v(ramp)))
 let slope = op1.isink/ctotal
 let tramp = op1.span/slope
 let flow = 1/(2*pi*pi*tramp)

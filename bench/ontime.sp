@@ -54,7 +54,7 @@ Vck90 s90 0 pulse({vtop} 0 1.45n 30p 30p 470p 1n)
 Vck180 s180 0 pulse({vtop} 0 1.7n 30p 30p 470p 1n)
 Vck270 s270 0 pulse({vtop} 0 1.95n 30p 30p 470p 1n)
 Vcmp scmp 0 pulse({vtop} 0 1.5n 30p 30p 470p 1n)
-Vrst srst 0 pwl(0 {vtop} 24n {vtop} 24.05n 0)
+Vrst srst 0 pwl(0 {vtop} 64n {vtop} 64.05n 0)
 xd0 s0 ck0 vdd 0 bench_driver
 xd90 s90 ck90 vdd 0 bench_driver
 xd180 s180 ck180 vdd 0 bench_driver
@@ -65,11 +65,11 @@ xdrst srst rst_n vdd 0 bench_driver
 * Tracking loop and the core's loads on its outputs
 xtrack ck0 ck90 ck180 ck270 vfb vref nbias ncasc ncomp idelay_t lclk vdd 0 track
 Vid idelay_t idelay 0
-xsink1 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsink2 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsink3 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsink4 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsink5 sink nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsink1 sink nbias 0 0 sg13_lv_nmos w=16u l=1.4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xsink2 sink nbias 0 0 sg13_lv_nmos w=16u l=1.4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xsink3 sink nbias 0 0 sg13_lv_nmos w=16u l=1.4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xsink4 sink nbias 0 0 sg13_lv_nmos w=16u l=1.4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xsink5 sink nbias 0 0 sg13_lv_nmos w=16u l=1.4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xcasc vref ncasc sink 0 sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xcnbias nbias 0 cap_cmim w=14.1u l=14.1u
 xcncasc ncasc 0 cap_cmim w=14.1u l=14.1u
@@ -80,7 +80,7 @@ xcncomp ncomp 0 cap_cmim w=8u l=8u
 Clclk lclk 0 10f
 
 * Loop filter and mirror start at their settled typical values
-.ic v(xtrack.sc)=0.32 v(xtrack.held)=0.32 v(xtrack.sample)=0.32 v(xtrack.xbias.sensef)=0.32 v(xtrack.xbias.pg)={vcal-0.757} v(xtrack.xbias.pgf)={vcal-0.757}
+.ic v(xtrack.sc)=0.35 v(xtrack.held)=0.315 v(xtrack.sample)=0.32 v(xtrack.xbias.sensef)=0.32 v(xtrack.xbias.pg)={vcal-0.713} v(xtrack.xbias.pgf)={vcal-0.713} v(xtrack.xbias.xop.o1)=0.43 v(xtrack.xbias.xop.cz)=0.43
 
 * Device under test
 xon cmpgated ck0 ck90 ck180 ck270 trim4 trim3 trim2 trim1 trim0 half cal idelay out pd vdd 0 ontime
@@ -94,8 +94,9 @@ let vsup = 0
 let run = 1
 
 * Run 1 calibrates at the corner supply and the later runs at 1.20 V and 1.08 V. Reset is released
-* at 24 ns, once the tracking loop has taken up the corner. Each run moves to 1.32 V at 76 ns,
-* after the first duty window, and is measured again 10 ns after the move.
+* at 64 ns, once the tracking loop has moved from its typed tt levels to the corner's. Each run
+* moves to 1.32 V at 116 ns, after the first duty window, and is measured again 10 ns after the
+* move.
 foreach start corner 1.20 1.08
   if run gt 1
     if vsup eq $start
@@ -104,21 +105,21 @@ foreach start corner 1.20 1.08
     end
     alterparam vcal = $start
   end
-  alterparam tmove = 76n
+  alterparam tmove = 116n
   alterparam vmove = 1.32
   reset
-  tran 10p 108n 0 10p
+  tran 10p 148n 0 10p
   if run eq 1
-    meas tran vsup find v(vdd) at=30n
+    meas tran vsup find v(vdd) at=70n
   end
   let vcal = -1
-  meas tran vcal find v(vdd) at=30n
+  meas tran vcal find v(vdd) at=70n
   let vh = vcal/2
   let trel = -1
   let tdone = -1
   meas tran trel when v(rst_n)=$&vh rise=1
   meas tran tdone when v(done)=$&vh rise=1
-  if trel lt 0 or tdone lt 0 or tdone gt 62n
+  if trel lt 0 or tdone lt 0 or tdone gt 102n
     echo error: calibration at $start did not finish before the supply move
     let failed = 1
     let run = run + 1
@@ -128,7 +129,7 @@ foreach start corner 1.20 1.08
   * Tracked current: before the release, and over the calibration against it
   let ibefore = 0
   let iduring = 0
-  meas tran ibefore avg i(Vid) from=16n to=24n
+  meas tran ibefore avg i(Vid) from=56n to=64n
   meas tran iduring avg i(Vid) from=$&trel to=$&tdone
   let drift = 100*(iduring - ibefore)/ibefore
   if run eq 1
@@ -213,7 +214,7 @@ foreach start corner 1.20 1.08
         let tfrom = tdone + 2n
         let level = vh
       else
-        let tfrom = 89n
+        let tfrom = 129n
         let level = 0.66
       end
       let hi = 0
@@ -222,16 +223,27 @@ foreach start corner 1.20 1.08
       let rlast = -1
       meas tran rfirst when v(out)=$&level rise=1 td=$&tfrom
       meas tran rlast when v(out)=$&level rise=17 td=$&tfrom
+      let alternation = 0
+      let previous = rfirst
       let k = 1
       while k le 16
         let rr = -1
         let ff = -1
+        let rnext = -1
         meas tran rr when v(out)=$&level rise=$&k td=$&tfrom
         meas tran ff when v(out)=$&level fall=1 td=$&rr
-        if rr lt 0 or ff lt 0
+        let knext = k + 1
+        meas tran rnext when v(out)=$&level rise=$&knext td=$&tfrom
+        if rr lt 0 or ff lt 0 or rnext lt 0
           let bad = 1
         end
         let hi = hi + ff - rr
+        * odd intervals less even ones, eight of each
+        if k % 2 eq 1
+          let alternation = alternation + (rnext - rr)/8
+        else
+          let alternation = alternation - (rnext - rr)/8
+        end
         let k = k + 1
       end
       if rfirst lt 0 or rlast lt 0 or bad gt 0
@@ -241,6 +253,8 @@ foreach start corner 1.20 1.08
         let duty = 100*hi/(rlast - rfirst)
         if $window eq 1
           echo duty_pct = "$&duty"
+          let alternation_ps = alternation/1p
+          echo alternation_ps = "$&alternation_ps"
         else
           if abs(vcal - 1.2) lt 0.01
             echo duty_132_from_120 = "$&duty"

@@ -240,3 +240,73 @@ circuit's measured delays.
      - minor
      - The odd-even difference is measured at OUT, which covers every source.
      - ``pi`` (alternation_ps); ``ramp`` prints the swing of each capacitor (184.1 and 185.1 mV at tt)
+
+Third review: two ramp channels, one comparator each
+-----------------------------------------------------
+
+The second circuit's hand-over of the comparator input did not fit one period, so the plan was
+changed to two ramp channels, each with its own capacitor, sink and comparator, one DAC string
+with a tree for each comparator, and one gated edge a channel ORed into one stream. The change
+was reviewed by hand with the second circuit's measured delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With one sink shared by both channels, the old channel's code-31 edge at ss_cold and the
+       path that steers its sink away overlap the other channel's start, so the two ramps share
+       the sink for tens of picoseconds and the 31/32 pair moves by about 1.3 LSB.
+     - serious
+     - Each channel has its own cascoded sink of five 22 µm² units steered against the RAMPB
+       dummy, so no start waits for the other channel.
+     - ``timing`` (node_at_edge_tap31, slope_at_edge_ratio, each channel) at every corner;
+       ``pi`` (dnl_lsb) at every corner
+   * - T2
+     - A reset burst from VREF after code 31 at ss_cold cannot end before the other channel
+       starts, so that channel starts millivolts low.
+     - serious
+     - The bulk of each reset comes from a 3.8 pF reservoir that VREF refills through about
+       500 Ω; only the last step comes from VREF.
+     - ``timing`` (vref_deviation, start_level_after_code0 and code31, each channel) at every
+       corner; the 0.5 mV budgets are not met (``signoff/pending``, vref_budget)
+   * - T3
+     - Comparator offsets alternate OUT's intervals by 2ΔV/S, and a 1 LSB bound would need
+       input devices too large for the delay and power budgets.
+     - serious
+     - The alternation is stated in the datasheet. The offset budget of 1.5 mV could not be
+       met either: a 20 µm² pair was too slow and pulled its threshold through the tree, and
+       the comparator keeps a 4.8 µm² pair, 5.9 mV σ.
+     - ``comp_offset`` with 20 fixed-seed samples at tt; ``pi`` (alternation_ps); pi with 4
+       mismatch samples is not run yet (``signoff/pending``, comparator_budget)
+   * - T4
+     - A quadrant select timed by gate delays from the start spreads 2.3 times between ff_hot
+       and ss_cold, wider than the 300 to 650 ps window.
+     - serious
+     - The quadrant register is clocked from the quadrature edge 250 ps after the next ramp's
+       phase edge, two stages later, and H holds a one-hot target decoded before it, so only
+       one gate lies between H and the register.
+     - ``timing`` (select_change_min and max) at every corner; ``pi`` (bad_steps) at every
+       corner
+   * - T5
+     - pi at 300 ns and the walk at 320 ns cost about 50 CPU-minutes each, and CI 338 to 456
+       CPU-minutes before faults, model and flow.
+     - serious
+     - pi 274 ns with the duty window over its first codes, the walk 261 ns, the ramp bench
+       200 ns from power-up.
+     - the benchmark record of each bench and of CI
+   * - U1
+     - RAMPB held from VREF switches 240 µA of VREF load at every start and edge.
+     - minor
+     - RAMPB is held from VDD by an always-on PMOS.
+     - ``timing`` (vref_deviation)
+   * - U2
+     - A 20 ps step with the half-step leaves 0 to -10 ps of quantisation, not ±5 ps.
+     - minor
+     - Budget corrected in the plan; the trim step at T/2 is printed at every corner.
+     - ``ontime`` (step_ps, trim_code)

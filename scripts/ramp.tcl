@@ -40,24 +40,32 @@ proc ramp::slopes {times cin starts high low period} {
     return $result
 }
 
-# Mean slope of the last count ramps. Every one of them must be valid and the starts must
-# follow each other one period apart, else there is no figure.
-proc ramp::final_slope {cycles count period} {
+# Mean slope of the last count ramps, every one of which must be valid
+proc ramp::mean_slope {cycles count} {
     ramp::require {[llength $cycles] >= $count} "only [llength $cycles] ramps, fewer than $count"
-    set final [lrange $cycles end-[expr {$count - 1}] end]
     set sum 0.0
-    set previous ""
-    foreach cycle $final {
+    foreach cycle [lrange $cycles end-[expr {$count - 1}] end] {
         lassign $cycle start slope
         ramp::require {$slope ne ""} "the ramp starting at $start misses the measuring window"
-        if {$previous ne ""} {
-            set gap [expr {$start - $previous}]
-            ramp::require {abs($gap - $period) < 0.1 * $period} "ramps at $previous and $start are not one period apart"
-        }
         set sum [expr {$sum + $slope}]
-        set previous $start
     }
     return [expr {$sum / $count}]
+}
+
+# Mean slope of the last count ramps, which must also follow each other one spacing apart, so
+# that a lost start gives no figure
+proc ramp::final_slope {cycles count spacing} {
+    set slope [ramp::mean_slope $cycles $count]
+    set previous ""
+    foreach cycle [lrange $cycles end-[expr {$count - 1}] end] {
+        set start [lindex $cycle 0]
+        if {$previous ne ""} {
+            set gap [expr {$start - $previous}]
+            ramp::require {abs($gap - $spacing) < 0.1 * $spacing} "ramps at $previous and $start are not one spacing ($spacing s) apart"
+        }
+        set previous $start
+    }
+    return $slope
 }
 
 # Ramp change over window seconds at the final slope
@@ -87,22 +95,24 @@ proc ramp::settle {cycles count period tolerance supplyTime} {
     return [expr {[lindex $cycles $last 0] + $period - $supplyTime}]
 }
 
-# Largest relative difference between the mean slope of the count ramps before time at and
-# the final slope, for showing that a loop had settled before a given moment
-proc ramp::error_before {cycles count period at} {
+# Relative difference between the mean slope of the count ramps that end by time at (each
+# taken to last length seconds) and that of the last count ramps, for showing that a loop had
+# settled before a given moment. The ramps need not be evenly spaced, since steps across a
+# quadrant boundary move a start by a quarter period.
+proc ramp::error_before {cycles count length at} {
     set before {}
     foreach cycle $cycles {
-        if {[lindex $cycle 0] + $period <= $at} {
+        if {[lindex $cycle 0] + $length <= $at} {
             lappend before $cycle
         }
     }
-    set early [ramp::final_slope $before $count $period]
-    set final [ramp::final_slope $cycles $count $period]
+    set early [ramp::mean_slope $before $count]
+    set final [ramp::mean_slope $cycles $count]
     return [expr {abs($early / $final - 1.0)}]
 }
 
 # Level of each capacitor against VREF at the moment its own start rises, as
-# {time deviation}, for showing that the hand-over left it at VREF
+# {time deviation}, for showing that its reset has finished
 proc ramp::start_levels {times capA capB vref startsA startsB} {
     set result {}
     foreach start [lsort -real [concat $startsA $startsB]] {

@@ -141,14 +141,18 @@ proc timing::first_edge_error {segments settled period} {
 }
 
 # Output intervals that end after time start, as a CDR clocked by OUT sees them. Each rising edge
-# carries the code in force at it, so the interval that ends at edge i should be one period
-# plus the commanded step. A gap over 1.5 periods hides lost edges and one under half a period
-# holds an extra edge; any other interval more than tolerance from its expected length, first
-# edges after a step included, is wrong (an edge from the wrong phase, a late DAC). Returns a
-# dict of missing, extra, wrong and the worst error of the judged intervals in LSB.
-proc timing::interval_faults {rises codes start period tolerance} {
+# carries the code in force at it. The two channels take turns, so an interval of two cycles
+# runs from one channel's edge to its own next edge and must be 2T plus its two commanded steps
+# within tolerance LSB, while an interval of one cycle runs between the channels and must be T
+# plus its step within tolerance plus half the alternation (odd less even, in seconds). A gap over
+# 1.5 periods hides lost edges and one under half a period holds an extra edge; any other
+# interval off by more than it may be, first edges after a step included, is wrong (an edge from
+# the wrong phase, a late DAC). Returns a dict of missing, extra, wrong and the worst error of
+# the judged intervals in LSB.
+proc timing::interval_faults {rises codes start period tolerance {alternation 0.0}} {
     timing::require {[llength $rises] == [llength $codes]} "one code is needed for every edge"
     set lsb [expr {$period / 128.0}]
+    set oneCycleTolerance [expr {$tolerance + abs($alternation) / 2.0 / $lsb}]
     set missing 0
     set extra 0
     set wrong 0
@@ -156,7 +160,10 @@ proc timing::interval_faults {rises codes start period tolerance} {
     set judged 0
     set previous ""
     set previousCode ""
+    set earlier ""
+    set earlierCode ""
     foreach rise $rises code $codes {
+        set regular 0
         if {$rise >= $start && $previous ne ""} {
             foreach value [list $previousCode $code] at [list $previous $rise] {
                 timing::require {[string is integer -strict $value] && $value >= 0 && $value < 128} "edge at $at has code '$value'"
@@ -169,16 +176,34 @@ proc timing::interval_faults {rises codes start period tolerance} {
             } elseif {$gap > 1.5 * $period} {
                 incr missing [expr {int(round($gap / $period)) - 1}]
             } else {
-                set expected [expr {$period + [timing::code_step $previousCode $code] * $lsb}]
-                set error [expr {($gap - $expected) / $lsb}]
-                if {abs($error) > $tolerance} {
-                    incr wrong
+                set regular 1
+                set step [timing::code_step $previousCode $code]
+                set errors [list [expr {($gap - $period - $step * $lsb) / $lsb}]]
+                set limits [list $oneCycleTolerance]
+                if {$earlier ne ""} {
+                    set steps [expr {[timing::code_step $earlierCode $previousCode] + $step}]
+                    lappend errors [expr {($rise - $earlier - 2.0 * $period - $steps * $lsb) / $lsb}]
+                    lappend limits $tolerance
                 }
-                if {abs($error) > abs($worst)} {
-                    set worst $error
+                # an error exactly at its limit passes, whatever the rounding of the edge times
+                foreach error $errors limit $limits {
+                    if {abs($error) > $limit + 1e-6} {
+                        incr wrong
+                    }
+                    if {abs($error) > abs($worst)} {
+                        set worst $error
+                    }
+                    incr judged
                 }
-                incr judged
             }
+        }
+        # a two-cycle interval is judged only when both of its one-cycle parts are
+        if {$regular} {
+            set earlier $previous
+            set earlierCode $previousCode
+        } else {
+            set earlier ""
+            set earlierCode ""
         }
         set previous $rise
         set previousCode $code
@@ -188,8 +213,8 @@ proc timing::interval_faults {rises codes start period tolerance} {
 }
 
 # Mean of the odd output intervals less the mean of the even ones, over intervals after time
-# start whose two edges run at one code. The two capacitors take turns, so this is twice the
-# difference between their cycles.
+# start whose two edges run at one code. The two channels take turns, so this is twice the
+# difference between their delays.
 proc timing::alternation {rises codes start} {
     timing::require {[llength $rises] == [llength $codes]} "one code is needed for every edge"
     set sum(0) 0.0

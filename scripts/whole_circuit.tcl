@@ -14,22 +14,31 @@ namespace eval whole {
     # Output intervals judged from done plus this many cycles, within this many LSB
     variable judgeAfter 2
     variable intervalTolerance 0.5
-    # Loop settled before release: slope on CIN between these fractions of VREF, within 0.1%
-    variable settleHigh 0.945
-    variable settleLow 0.845
+    # Loop settled before release: slope on C_A between these fractions of VREF, above tap 0
+    # (0.952 VREF) so that no crossing has happened yet, within 0.1%
+    variable settleHigh 0.985
+    variable settleLow 0.955
     variable settleTolerance 0.001
-    # Loop filter and mirror nodes start from their settled tt values at every corner, so
-    # the run does not repeat the start-up that the ramp bench shows from zero. The ramp's
-    # hand-over, a latch, starts with both sides open.
+    # Further nodes that a bench needs from the run
+    variable extraSaves {}
+    # Loop filter, mirror, opamp, bias line and reservoir nodes start from their settled tt
+    # values at every corner, so the run does not repeat the start-up that the ramp bench shows
+    # from zero. The cascode line alone, 12 uA into 300 fF, would take about 20 ns.
     variable loopStart {
-        xdut.xcore.xtrack.sc 0.32
-        xdut.xcore.xtrack.held 0.32
+        xdut.xcore.xtrack.sc 0.35
+        xdut.xcore.xtrack.held 0.315
         xdut.xcore.xtrack.sample 0.32
         xdut.xcore.xtrack.xbias.sensef 0.32
-        xdut.xcore.xtrack.xbias.pg {vdd-0.757}
-        xdut.xcore.xtrack.xbias.pgf {vdd-0.757}
-        xdut.xcore.xramp.link_a 0
-        xdut.xcore.xramp.link_b 0
+        xdut.xcore.xtrack.xbias.pg {vdd-0.713}
+        xdut.xcore.xtrack.xbias.pgf {vdd-0.713}
+        xdut.xcore.xtrack.xbias.xop.o1 0.43
+        xdut.xcore.xtrack.xbias.xop.cz 0.43
+        xdut.xcore.xramp.pool_a 0.96
+        xdut.xcore.xramp.pool_b 0.96
+        xdut.xcore.nbias 0.375
+        xdut.xcore.ncasc 0.807
+        xdut.xcore.ncomp 0.42
+        xdut.vfb 0.32
     }
 }
 
@@ -118,7 +127,11 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     lappend lines "Cout out 0 20f"
 
     set saved "v(ckip) v(ckin) v(out) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
-    append saved " v(xdut.start_a) v(xdut.start_b) v(xdut.xcore.cin)"
+    append saved " v(xdut.start_a) v(xdut.start_b) v(xdut.xcore.ramp_a) v(xdut.xcore.ramp_b)"
+    variable extraSaves
+    foreach node $extraSaves {
+        append saved " v($node)"
+    }
     lappend lines "" ".save $saved i(vvdd) i(vvref)"
     # The run starts from the typed conditions above and zero on every other node instead of
     # an operating point, which failed at ss_cold and, without a shunt on every node, at tt.
@@ -218,42 +231,33 @@ proc whole::code_segments {rises codes references} {
     return [timing::segments $keptDelays $keptCodes]
 }
 
-# Ramp starts: rising edges of either start
-proc whole::starts {wave vdd} {
-    set times [waveform::column $wave time]
-    set starts {}
-    foreach name {v(xdut.start_a) v(xdut.start_b)} {
-        lappend starts {*}[waveform::crossings $times [waveform::column $wave $name] [expr {$vdd / 2.0}] rise]
-    }
-    return [lsort -real $starts]
-}
-
-# Relative slope error of the tracking loop just before release, against the end of the run
+# Relative slope error of the tracking loop just before release, against the end of the run,
+# on channel A's capacitor
 proc whole::loop_error {wave vdd release} {
     variable period
     variable settleHigh
     variable settleLow
     set vref [deck::environment SIGNOFF_VREF]
-    set cycles [ramp::slopes [waveform::column $wave time] [waveform::column $wave v(xdut.xcore.cin)] \
-        [whole::starts $wave $vdd] [expr {$settleHigh * $vref}] [expr {$settleLow * $vref}] $period]
+    set times [waveform::column $wave time]
+    set starts [waveform::crossings $times [waveform::column $wave v(xdut.start_a)] [expr {$vdd / 2.0}] rise]
+    set cycles [ramp::slopes $times [waveform::column $wave v(xdut.xcore.ramp_a)] $starts \
+        [expr {$settleHigh * $vref}] [expr {$settleLow * $vref}] $period]
     return [ramp::error_before $cycles 8 $period $release]
 }
 
 # One whole-circuit run at the corner signoff gives. After done, every code of the sequence
 # is held for skip + average output cycles, and its settled delay averages the last average
-# edges. Returns the figures' raw material as a dict.
+# edges; a code repeated in the sequence is held that much longer. Returns the figures' raw
+# material as a dict.
 proc whole::run {sequence skip average release} {
     variable period
-    variable judgeAfter
-    variable intervalTolerance
-    variable settleTolerance
     set root [pwd]
     set folder [deck::environment SIGNOFF_DIR]
-    set vdd [deck::environment SIGNOFF_VDD]
     set calibrationCycles 40
-    set stop [expr {$release + ($calibrationCycles + [llength $sequence] * ($skip + $average) + 4) * $period}]
     set measureFrom [expr {$release + 64 * $period}]
     set measureTo [expr {$release + 80 * $period}]
+    set stop [expr {$release + ($calibrationCycles + [llength $sequence] * ($skip + $average) + 4) * $period}]
+    set stop [expr {max($stop, $measureTo + 4 * $period)}]
 
     whole::write_states [file join $folder code_stepper.txt] [expr {$skip + $average}] $sequence
     set includes {}
@@ -272,7 +276,17 @@ proc whole::run {sequence skip average release} {
     lassign [deck::simulate $folder $deck] log seconds
     cd $root
 
-    set wave [waveform::read [file join $folder wave.txt]]
+    set result [whole::analyze [waveform::read [file join $folder wave.txt]] $sequence $skip $average $release]
+    return [dict merge $result [dict create log $log seconds $seconds stop $stop from $measureFrom to $measureTo]]
+}
+
+# The figures' raw material from a whole-circuit record
+proc whole::analyze {wave sequence skip average release} {
+    variable period
+    variable judgeAfter
+    variable intervalTolerance
+    variable settleTolerance
+    set vdd [deck::environment SIGNOFF_VDD]
     set loopError [whole::loop_error $wave $vdd $release]
     if {$loopError > $settleTolerance} {
         error "whole: the ramp slope at release is [format %.3f [expr {$loopError * 100}]]% off its final value, more than [expr {$settleTolerance * 100}]%"
@@ -282,14 +296,20 @@ proc whole::run {sequence skip average release} {
     set segments [whole::code_segments $rises $codes [dict get $edges references]]
     set settled [timing::settled $segments $skip $average $period]
     set measured [lmap entry $settled {lindex $entry 0}]
-    if {$measured ne $sequence} {
-        error "whole: the codes measured ($measured) are not the sequence ($sequence)"
+    set expected {}
+    foreach code $sequence {
+        if {$code ne [lindex $expected end]} {
+            lappend expected $code
+        }
+    }
+    if {$measured ne $expected} {
+        error "whole: the codes measured ($measured) are not the sequence ($expected)"
     }
     set judgeFrom [expr {[dict get $edges done] + $judgeAfter * $period}]
-    set intervals [timing::interval_faults $rises $codes $judgeFrom $period $intervalTolerance]
-    return [dict create log $log seconds $seconds edges $edges segments $segments settled $settled \
-        rises $rises codes $codes judgeFrom $judgeFrom intervals $intervals loopError $loopError \
-        stop $stop from $measureFrom to $measureTo]
+    set alternation [timing::alternation $rises $codes $judgeFrom]
+    set intervals [timing::interval_faults $rises $codes $judgeFrom $period $intervalTolerance $alternation]
+    return [dict create wave $wave edges $edges segments $segments settled $settled rises $rises \
+        codes $codes judgeFrom $judgeFrom alternation $alternation intervals $intervals loopError $loopError]
 }
 
 # Step faults of the settled delays plus missing, extra and wrong output intervals
@@ -310,6 +330,7 @@ proc whole::common_figures {result release} {
     puts "extra_edges = [dict get $intervals extra]"
     puts "wrong_intervals = [dict get $intervals wrong]"
     puts "interval_error_lsb = [format %.3f [dict get $intervals worst]]"
+    puts "alternation_ps = [format %.3f [expr {[dict get $result alternation] * 1e12}]]"
     puts "simulated_ns = [format %.1f [expr {[dict get $result stop] * 1e9}]]"
     puts "cpu_s = [format %.1f [dict get $result seconds]]"
 }

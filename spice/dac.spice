@@ -1,4 +1,4 @@
-* Five-bit resistor-string DAC with a folded two-level PMOS tree
+* Five-bit resistor-string DAC, one string and two folded two-level PMOS trees
 
 
 .subckt dac_inv a y vdd vss
@@ -37,7 +37,104 @@ XMNF y flip an vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.3
 XMPF y flipn an vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} $ as XMNT
 .ends dac_fold
 
-.subckt dac vref dac4 dac3 dac2 dac1 dac0 vdac vfb vdd vss
+
+* One tree with its own decode. It carries no DC current, so both trees give
+* the same tap voltages from the one string.
+.subckt dac_tree t4 t3 t2 t1 t0 out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vref vdd vss
+
+* The low bits are inverted in odd groups, so a carry into the next group
+* leaves every level-one switch as it was and only level two moves.
+XINV0 t0 tn0 vdd vss dac_inv
+XINV1 t1 tn1 vdd vss dac_inv
+XINV2 t2 tn2 vdd vss dac_inv
+XINV3 t3 tn3 vdd vss dac_inv
+XINV4 t4 tn4 vdd vss dac_inv
+XFOLD0 t0 tn0 t3 tn3 fold0 vdd vss dac_fold
+XFINV0 fold0 foldn0 vdd vss dac_inv
+XFBUF0 foldn0 foldp0 vdd vss dac_inv
+XFOLD1 t1 tn1 t3 tn3 fold1 vdd vss dac_fold
+XFINV1 fold1 foldn1 vdd vss dac_inv
+XFBUF1 foldn1 foldp1 vdd vss dac_inv
+XFOLD2 t2 tn2 t3 tn3 fold2 vdd vss dac_fold
+XFINV2 fold2 foldn2 vdd vss dac_inv
+XFBUF2 foldn2 foldp2 vdd vss dac_inv
+XLOW0 foldn2 foldn1 foldn0 low0 vdd vss dac_nand3
+XLOW1 foldn2 foldn1 foldp0 low1 vdd vss dac_nand3
+XLOW2 foldn2 foldp1 foldn0 low2 vdd vss dac_nand3
+XLOW3 foldn2 foldp1 foldp0 low3 vdd vss dac_nand3
+XLOW4 foldp2 foldn1 foldn0 low4 vdd vss dac_nand3
+XLOW5 foldp2 foldn1 foldp0 low5 vdd vss dac_nand3
+XLOW6 foldp2 foldp1 foldn0 low6 vdd vss dac_nand3
+XLOW7 foldp2 foldp1 foldp0 low7 vdd vss dac_nand3
+XHIGH0 tn4 tn3 high0 vdd vss dac_nand2
+XHIGH1 tn4 t3 high1 vdd vss dac_nand2
+XHIGH2 t4 tn3 high2 vdd vss dac_nand2
+XHIGH3 t4 t3 high3 vdd vss dac_nand2
+
+* level one, eight to one in each group
+XSL0 group0 low0 tap0 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ 3 um, the level-one step of 6.25 mV settles through it against 60 fF of comparator
+XSL1 group0 low1 tap1 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL2 group0 low2 tap2 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL3 group0 low3 tap3 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL4 group0 low4 tap4 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL5 group0 low5 tap5 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL6 group0 low6 tap6 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL7 group0 low7 tap7 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL15 group1 low0 tap15 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL14 group1 low1 tap14 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL13 group1 low2 tap13 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL12 group1 low3 tap12 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL11 group1 low4 tap11 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL10 group1 low5 tap10 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL9 group1 low6 tap9 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL8 group1 low7 tap8 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL16 group2 low0 tap16 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL17 group2 low1 tap17 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL18 group2 low2 tap18 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL19 group2 low3 tap19 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL20 group2 low4 tap20 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL21 group2 low5 tap21 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL22 group2 low6 tap22 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL23 group2 low7 tap23 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL31 group3 low0 tap31 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL30 group3 low1 tap30 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL29 group3 low2 tap29 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL28 group3 low3 tap28 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL27 group3 low4 tap27 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL26 group3 low5 tap26 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL25 group3 low6 tap25 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+XSL24 group3 low7 tap24 vref sg13_lv_pmos w=3u l=0.13u ng=2 as={3u*0.34u} ad={3u*0.17u} ps={2*(3u+0.68u)} pd={3u+0.68u} $ as XSL0
+
+* level two, four to one
+XSH0 out high0 group0 vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ carries the 60 fF output load, twice level one
+XSH1 out high1 group1 vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ as XSH0
+XSH2 out high2 group2 vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ as XSH0
+XSH3 out high3 group3 vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ as XSH0
+
+* Direct switches for the end taps
+* Each end switch has a half-width dummy with its drain and source on the
+* output, driven from the complement of its gate. A wide switch turning off
+* otherwise pushes its channel and overlap charge into the output, which only
+* the slow tree path then discharges.
+XENDN0 high0 low0 endn0 vdd vss dac_nor2
+XEND0 endn0 end0 vdd vss dac_inv
+XENDN31 high3 low0 endn31 vdd vss dac_nor2
+XEND31 endn31 end31 vdd vss dac_inv
+XSE0 out end0 tap0 vref sg13_lv_pmos w=12u l=0.13u ng=4 as={12u*0.26u} ad={12u*0.17u} ps={1.5*12u+1.02u} pd={12u+0.68u} $ the full-scale step bypasses the tree
+XSE31 out end31 tap31 vref sg13_lv_pmos w=12u l=0.13u ng=4 as={12u*0.26u} ad={12u*0.17u} ps={1.5*12u+1.02u} pd={12u+0.68u} $ as XSE0
+XDE0 out endn0 out vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ half of XSE0, takes back its charge
+XDE31 out endn31 out vref sg13_lv_pmos w=6u l=0.13u ng=2 as={6u*0.34u} ad={6u*0.17u} ps={2*(6u+0.68u)} pd={6u+0.68u} $ half of XSE31, takes back its charge
+
+* wiring
+CWG0 group0 vss 2f
+CWG1 group1 vss 2f
+CWG2 group2 vss 2f
+CWG3 group3 vss 2f
+CWOUT out vss 5f $ route to the comparator
+.ends dac_tree
+
+.subckt dac vref tapa4 tapa3 tapa2 tapa1 tapa0 tapb4 tapb3 tapb2 tapb1 tapb0 vdac_a vdac_b vfb vdd vss
+* in vref: reference; in tapa4..tapa0, tapb4..tapb0: taps of channels A and B; out vdac_a vdac_b: thresholds; out vfb: 0.32 VREF; supply vdd vss
 
 * String from VREF
 * Every segment is made of one unit, 8 um by 0.75 um, about 33 ohm, each its own instance
@@ -154,13 +251,13 @@ XRB66 lower65 lower66 vss rppd w=8u l=0.75u b=0 $ as XRB1
 XRB67 lower66 lower67 vss rppd w=8u l=0.75u b=0 $ as XRB1
 XRB68 lower67 lower68 vss rppd w=8u l=0.75u b=0 $ as XRB1
 XRB69 lower68 lower69 vss rppd w=8u l=0.75u b=0 $ as XRB1
-XRP1 lower69 vfb vss rppd w=8u l=0.75u b=0 $ in parallel with XRQ1 to XRQ4, 0.8 unit
+XRP1 lower69 fbtap vss rppd w=8u l=0.75u b=0 $ in parallel with XRQ1 to XRQ4, 0.8 unit
 XRQ1 lower69 part1 vss rppd w=8u l=0.75u b=0 $ four in series
 XRQ2 part1 part2 vss rppd w=8u l=0.75u b=0 $ four in series
 XRQ3 part2 part3 vss rppd w=8u l=0.75u b=0 $ four in series
-XRQ4 part3 vfb vss rppd w=8u l=0.75u b=0 $ four in series
+XRQ4 part3 fbtap vss rppd w=8u l=0.75u b=0 $ four in series
 * V_FB to ground, 51.2 units, so V_FB = 0.32 VREF: 51 in series and five in parallel
-XRF1 vfb bottom1 vss rppd w=8u l=0.75u b=0 $ 51 units in series
+XRF1 fbtap bottom1 vss rppd w=8u l=0.75u b=0 $ 51 units in series
 XRF2 bottom1 bottom2 vss rppd w=8u l=0.75u b=0 $ as XRF1
 XRF3 bottom2 bottom3 vss rppd w=8u l=0.75u b=0 $ as XRF1
 XRF4 bottom3 bottom4 vss rppd w=8u l=0.75u b=0 $ as XRF1
@@ -218,91 +315,15 @@ XRG4 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
 XRG5 bottom51 vss vss rppd w=8u l=0.75u b=0 $ as XRG1
 
 * decoupling
+* V_FB is taken from the string through a resistor into its capacitor. With the
+* capacitor on the string itself, each full-scale step of a tree moved V_FB by
+* about 4 mV and left a tail of about 1 ns on every tap, both trees included.
+XRFB fbtap vfb vss rppd w=0.5u l=9.5u b=0 $ about 5 kohm, 30 MHz with XCFB, carries no DC current; more would slow the loop's start-up
 XCREF vref vss cap_cmim w=36u l=36u $ 1.9 pF holds VREF against the ramp's reset charge
 XCFB vfb vss cap_cmim w=26u l=26u $ 1 pF keeps V_FB quiet for the tracking opamp
 
-* The low bits are inverted in odd groups, so a carry into the next group
-* leaves every level-one switch as it was and only level two moves.
-XINV0 dac0 dacn0 vdd vss dac_inv
-XINV1 dac1 dacn1 vdd vss dac_inv
-XINV2 dac2 dacn2 vdd vss dac_inv
-XINV3 dac3 dacn3 vdd vss dac_inv
-XINV4 dac4 dacn4 vdd vss dac_inv
-XFOLD0 dac0 dacn0 dac3 dacn3 fold0 vdd vss dac_fold
-XFINV0 fold0 foldn0 vdd vss dac_inv
-XFBUF0 foldn0 foldp0 vdd vss dac_inv
-XFOLD1 dac1 dacn1 dac3 dacn3 fold1 vdd vss dac_fold
-XFINV1 fold1 foldn1 vdd vss dac_inv
-XFBUF1 foldn1 foldp1 vdd vss dac_inv
-XFOLD2 dac2 dacn2 dac3 dacn3 fold2 vdd vss dac_fold
-XFINV2 fold2 foldn2 vdd vss dac_inv
-XFBUF2 foldn2 foldp2 vdd vss dac_inv
-XLOW0 foldn2 foldn1 foldn0 low0 vdd vss dac_nand3
-XLOW1 foldn2 foldn1 foldp0 low1 vdd vss dac_nand3
-XLOW2 foldn2 foldp1 foldn0 low2 vdd vss dac_nand3
-XLOW3 foldn2 foldp1 foldp0 low3 vdd vss dac_nand3
-XLOW4 foldp2 foldn1 foldn0 low4 vdd vss dac_nand3
-XLOW5 foldp2 foldn1 foldp0 low5 vdd vss dac_nand3
-XLOW6 foldp2 foldp1 foldn0 low6 vdd vss dac_nand3
-XLOW7 foldp2 foldp1 foldp0 low7 vdd vss dac_nand3
-XHIGH0 dacn4 dacn3 high0 vdd vss dac_nand2
-XHIGH1 dacn4 dac3 high1 vdd vss dac_nand2
-XHIGH2 dac4 dacn3 high2 vdd vss dac_nand2
-XHIGH3 dac4 dac3 high3 vdd vss dac_nand2
-
-* level one, eight to one in each group
-XSL0 group0 low0 tap0 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ small, to keep the group node light
-XSL1 group0 low1 tap1 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL2 group0 low2 tap2 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL3 group0 low3 tap3 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL4 group0 low4 tap4 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL5 group0 low5 tap5 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL6 group0 low6 tap6 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL7 group0 low7 tap7 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL15 group1 low0 tap15 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL14 group1 low1 tap14 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL13 group1 low2 tap13 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL12 group1 low3 tap12 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL11 group1 low4 tap11 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL10 group1 low5 tap10 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL9 group1 low6 tap9 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL8 group1 low7 tap8 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL16 group2 low0 tap16 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL17 group2 low1 tap17 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL18 group2 low2 tap18 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL19 group2 low3 tap19 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL20 group2 low4 tap20 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL21 group2 low5 tap21 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL22 group2 low6 tap22 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL23 group2 low7 tap23 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL31 group3 low0 tap31 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL30 group3 low1 tap30 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL29 group3 low2 tap29 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL28 group3 low3 tap28 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL27 group3 low4 tap27 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL26 group3 low5 tap26 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL25 group3 low6 tap25 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-XSL24 group3 low7 tap24 vref sg13_lv_pmos w=1u l=0.13u ng=2 as={1u*0.34u} ad={1u*0.17u} ps={2*(1u+0.68u)} pd={1u+0.68u} $ as XSL0
-
-* level two, four to one
-XSH0 vdac high0 group0 vref sg13_lv_pmos w=2u l=0.13u ng=2 as={2u*0.34u} ad={2u*0.17u} ps={2*(2u+0.68u)} pd={2u+0.68u} $ carries the output load
-XSH1 vdac high1 group1 vref sg13_lv_pmos w=2u l=0.13u ng=2 as={2u*0.34u} ad={2u*0.17u} ps={2*(2u+0.68u)} pd={2u+0.68u} $ as XSH0
-XSH2 vdac high2 group2 vref sg13_lv_pmos w=2u l=0.13u ng=2 as={2u*0.34u} ad={2u*0.17u} ps={2*(2u+0.68u)} pd={2u+0.68u} $ as XSH0
-XSH3 vdac high3 group3 vref sg13_lv_pmos w=2u l=0.13u ng=2 as={2u*0.34u} ad={2u*0.17u} ps={2*(2u+0.68u)} pd={2u+0.68u} $ as XSH0
-
-* direct switches for the end taps
-XENDN0 high0 low0 endn0 vdd vss dac_nor2
-XEND0 endn0 end0 vdd vss dac_inv
-XENDN31 high3 low0 endn31 vdd vss dac_nor2
-XEND31 endn31 end31 vdd vss dac_inv
-XSE0 vdac end0 tap0 vref sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={12u*0.17u} ps={2*(12u+0.68u)} pd={12u+0.68u} $ the full-scale step bypasses the tree
-XSE31 vdac end31 tap31 vref sg13_lv_pmos w=12u l=0.13u ng=2 as={12u*0.34u} ad={12u*0.17u} ps={2*(12u+0.68u)} pd={12u+0.68u} $ as XSE0
-
-* wiring
-CWG0 group0 vss 2f
-CWG1 group1 vss 2f
-CWG2 group2 vss 2f
-CWG3 group3 vss 2f
-CWOUT vdac vss 5f $ route to the comparator
+* trees
+XTREEA tapa4 tapa3 tapa2 tapa1 tapa0 vdac_a tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vref vdd vss dac_tree
+XTREEB tapb4 tapb3 tapb2 tapb1 tapb0 vdac_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vref vdd vss dac_tree
 
 .ends dac

@@ -10,59 +10,74 @@ Xicalpn calp calb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 Xicalpp calp calb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives four mux gates
 
 * Starve bias
-* The line's current follows idelay, a copy of the tracking current, so its delay follows the
-* period over process and temperature. The line still speeds up by about 9% from 1.2 to 1.32 V at
-* a fixed current, so a share of the copy that grows with the supply is taken off before the mirror.
-XMI idelay idelay vss vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; idelay diode, four units, long for matching
-XMS idelay nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; takes half the supply-driven current off idelay
-XMR nr nr vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; supply-driven diode, two units
-XRS vdd nr vss rppd w=0.5u l=160u b=0 ; sets the supply slope of the starve current
-XMK2 pref idelay vss vss sg13_lv_nmos w=1u l=2u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the remainder into the reference diode
-XMBD pref pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reference diode, 16 units, long for output resistance
-XMB0 vn pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; base current, 20 units, sets the longest delay and the largest step
-XMB4m br4 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 16 units
-XMB4s vn trim4 br4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
-XMB3m br3 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 units
-XMB3s vn trim3 br3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
-XMB2m br2 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units
-XMB2s vn trim2 br2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
-XMB1m br1 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
-XMB1s vn trim1 br1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
-XMB0m br0 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 unit
-XMB0s vn trim0 br0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; branch switch, off when the bit is set, small drop
-XMBHm brh_x pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half unit, upper of a stacked pair
-XMBHt brh pref brh_x vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half unit, lower of a stacked pair
-XMBHs vn half brh vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; branch switch, off when half is set
-XMND vn vn vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; summing diode, wide and short so the trim branches keep their headroom at 1.08 V
-XMNP vp vn vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; copies the sum to the PMOS side
-XMPD vp vp vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; PMOS diode, wide so the copy keeps its headroom at 1.08 V
-XCN vn vss cap_cmim w=8u l=8u ; holds vn still while the line switches
-XCP vdd vp cap_cmim w=8u l=8u ; holds vp still while the line switches
+* The line's current is a fixed multiple of idelay, a copy of the tracking current, and no part
+* of it follows the supply. The trim spans 42 to 11 units so that T/2 stays inside it while the
+* line's fixed part moves with gate speed between ss_cold and ff_hot.
+XMI idelay idelay vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ idelay diode, four units, long for matching
+XMK2 pref idelay vss vss sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ copies three quarters of idelay, about 12 uA at tt, into the reference diode
+XMBD pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reference diode, 8 units of 1.5 uA at tt
+XMB0 vn pref vdd vdd sg13_lv_pmos w=11u l=1u ng=11 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ base current, 11 units, sets the longest delay and the largest step
+XMB4m br4 pref vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 16 units
+XMB4s vn trim4 br4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when the bit is set, small drop
+XMB3m br3 pref vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 units
+XMB3s vn trim3 br3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when the bit is set, small drop
+XMB2m br2 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units
+XMB2s vn trim2 br2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when the bit is set, small drop
+XMB1m br1 pref vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 units
+XMB1s vn trim1 br1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when the bit is set, small drop
+XMB0m br0 pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 unit
+XMB0s vn trim0 br0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when the bit is set, small drop
+XMBHm brh_x pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit, upper of a stacked pair
+XMBHt brh pref brh_x vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit, lower of a stacked pair
+XMBHs vn half brh vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ branch switch, off when half is set
+XMND vn vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ summing diode, two thirds of a starve device so the line draws 1.5 times the sum
+XMNP vp vn vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copies the sum to the PMOS side
+XMPD vp vp vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ PMOS diode, two thirds of a starve device
+XCN vn vss cap_cmim w=8u l=8u $ holds vn still while the line switches
+XCP vdd vp cap_cmim w=8u l=8u $ holds vp still while the line switches
 
 * Divide by two
+* The master follows qb while cmpgated is low. On its rising edge one of two identical NANDs
+* sets or resets a NAND latch, so q rising and qb rising come through the same gates from the
+* same clock edge, and OUT's rising edges, which follow them, do not alternate with the divider's
+* state.
 Xidckn divckb cmpgated vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local clock complement, minimum size
 Xidckp divckb cmpgated vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; local clock complement, minimum size
-Xdivtmn divqb divckb div_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master input gate
-Xdivtmp divqb cmpgated div_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master input gate
+Xdivtmn qb divckb div_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master input gate
+Xdivtmp qb cmpgated div_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master input gate
 Xdivimn div_mb div_m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master latch
 Xdivimp div_mb div_m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master latch
 Xdivkmn div_mk div_mb vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
 Xdivkmp div_mk div_mb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
 Xdivtkn div_mk cmpgated div_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; master keeper gate
 Xdivtkp div_mk divckb div_m vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; master keeper gate
-Xdivtsn div_mb cmpgated divqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave input gate
-Xdivtsp div_mb divckb divqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave input gate
-Xdivisn div divqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slave latch, drives two gate loads
-Xdivisp div divqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave latch, drives two gate loads
-Xdivksn div_sk div vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
-Xdivksp div_sk div vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, loses to the input gate
-Xdivtln div_sk divckb divqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slave keeper gate
-Xdivtlp div_sk cmpgated divqb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slave keeper gate
+Xdumtgn q divckb div_q vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; dummy input gate, gives q the load the master puts on qb
+Xdumtgp q cmpgated div_q vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; dummy input gate, gives q the load the master puts on qb
+Xdumqn div_qb div_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; dummy master inverter, matches the load on div_m
+Xdumqp div_qb div_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; dummy master inverter, matches the load on div_m
+Xsetna setn cmpgated sx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clock at the top of the stack, the timed input
+Xdivm2n div_m2 div_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the set NAND as div_mb drives the reset NAND
+Xdivm2p div_m2 div_mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the set NAND as div_mb drives the reset NAND
+Xsetnb sx div_m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; master state, settled before the edge
+Xsetpa setn cmpgated vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; releases the set as the clock falls
+Xsetpb setn div_m2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as Xsetpa
+Xrstna rstn cmpgated rx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; identical to Xsetna
+Xrstnb rx div_mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; identical to Xsetnb
+Xrstpa rstn cmpgated vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; identical to Xsetpa
+Xrstpb rstn div_mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; identical to Xsetpb
+Xqna q qb qx vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; latch NAND, the other output at the top for a fast second transition
+Xqnb qx setn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; latch NAND, the set input high long before
+Xqpa q setn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=2.88u pd=2.88u ; rising output edge, drives three gate loads
+Xqpb q qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=2.88u pd=2.88u ; latch NAND
+Xqbna qb q qbx vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; identical to Xqna
+Xqbnb qbx rstn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; identical to Xqnb
+Xqbpa qb rstn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=2.88u pd=2.88u ; identical to Xqpa
+Xqbpb qb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=2.88u pd=2.88u ; identical to Xqpb
 
 * Calibration muxes
-Xml0na ml_0 div ml0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml0na ml_0 q ml0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xml0nb ml0_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
-Xml0pa ml_0 div vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xml0pa ml_0 q vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xml0pb ml_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xml1na ml_1 ck0 ml1_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
 Xml1nb ml1_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
@@ -72,9 +87,9 @@ Xmlona lineraw ml_0 mlo_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.20
 Xmlonb mlo_x ml_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
 Xmlopa lineraw ml_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
 Xmlopb lineraw ml_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
-Xmr0na mr_0 div mr0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr0na mr_0 q mr0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xmr0nb mr0_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
-Xmr0pa mr_0 div vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
+Xmr0pa mr_0 q vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xmr0pb mr_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; divider leg, small input load
 Xmr1na mr_1 ck180 mr1_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
 Xmr1nb mr1_x calp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; phase leg, the same load on every phase
@@ -84,6 +99,22 @@ Xmrona refraw mr_0 mro_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 Xmronb mro_x mr_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
 Xmropa refraw mr_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
 Xmropb refraw mr_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the line or the XOR and detector
+Xmb0na mb_0 qb mb0_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement leg, identical to the reference leg
+Xmb0nb mb0_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement leg, identical to the reference leg
+Xmb0pa mb_0 qb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement leg, identical to the reference leg
+Xmb0pb mb_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement leg, identical to the reference leg
+Xmbona refbraw mb_0 mbo_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; its phase input is the ck90 dummy leg, high outside calibration like the ck180 leg
+Xmbonb mbo_x dummy90 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as Xmbona
+Xmbopa refbraw mb_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as Xmbona
+Xmbopb refbraw dummy90 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as Xmbona
+Xmdqna mdq_0 qb mdq_x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg, gives qb the load of the line leg on q
+Xmdqnb mdq_x calb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg
+Xmdqpa mdq_0 qb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg
+Xmdqpb mdq_0 calb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; dummy leg
+Xirefb1n refb_b refbraw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, identical to the reference side
+Xirefb1p refb_b refbraw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, identical to the reference side
+Xirefb2n refb refb_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, identical to the reference side
+Xirefb2p refb refb_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, identical to the reference side
 Xilin1n linein_b lineraw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, the same on both mux outputs
 Xilin1p linein_b lineraw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; buffer, the same on both mux outputs
 Xilin2n linein linein_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer, the same on both mux outputs
@@ -118,26 +149,30 @@ Xilb2n divd linebuf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 Xilb2p divd linebuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the XOR and detector inputs, the same as the reference side
 
 * Output XOR
-Xixan refb ref vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement for the XNOR
-Xixap refb ref vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; complement for the XNOR
+* ref and refb each rise through identical paths and sit at the top of identical stacks, so OUT
+* rises the same way after either state of the divider.
 Xixbn divdb divd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; complement for the XNOR
 Xixbp divdb divd vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; complement for the XNOR
 XXNa1 xnor ref xn1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
 XXNa2 xn1 divdb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
-XXNb1 xnor divd xn2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
-XXNb2 xn2 refb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, twice the inverter width
-XXPa1 xnor ref xp1 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
-XXPa2 xp1 divd vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
-XXPb1 xnor divdb xp2 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
-XXPb2 xp2 refb vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXNb1 xnor refb xn2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, identical to XXNa1
+XXNb2 xn2 divd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair, identical to XXNa2
+XXPa1 xnor refb xp1 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXPa2 xp1 divdb vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, width set so the mean duty centres at tt
+XXPb1 xnor ref xp2 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, identical to XXPa1
+XXPb2 xp2 divd vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; series pair, identical to XXPa2
+Xirefdn refbload refb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; dummy, matches the detector buffer on ref
+Xirefdp refbload refb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; dummy, matches the detector buffer on ref
 Xioutn out xnor vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the 20 fF next stage
 Xioutp out xnor vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; drives the 20 fF next stage
 
 * Phase detector
-Xipa1n pa1 divd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched buffer, same on both inputs
-Xipa1p pa1 divd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matched buffer, same on both inputs
-Xipa2n pa pa1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matched buffer, same on both inputs
-Xipa2p pa pa1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched buffer, same on both inputs
+* The line side is taken from divdb, the XNOR's complement input, so the calibration counts the
+* inverter that OUT's fall passes through after every other edge of the line. Its one buffer is
+* minimum size, so that the detector's line side lags OUT's fall by as much as its reference
+* side lags OUT's rise.
+Xipa2n pa divdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; slow buffer, see above
+Xipa2p pa divdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow buffer, see above
 Xipb1n pb1 ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matched buffer, same on both inputs
 Xipb1p pb1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matched buffer, same on both inputs
 Xipb2n pb pb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matched buffer, same on both inputs
@@ -199,7 +234,9 @@ Cwidelay idelay vss 3f
 Cwlinein linein vss 3f
 Cwref ref vss 3f
 Cwdivd divd vss 3f
-Cwdiv div vss 2f
+Cwq q vss 2f
+Cwqb qb vss 2f
+Cwrefb refb vss 3f
 Cwcalp calp vss 4f
 Cwcalb calb vss 4f
 Cwvp vp vss 3f

@@ -74,8 +74,8 @@ XRa1 vdd t1 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRa2 vdd t2 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRa3 vdd t3 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
 XRa4 vdd t4 vss rppd w=1u l=38u b=0 $ 10 kohm degeneration
-XMnc nbias ncasc nx vss sg13_lv_nmos w=3.2u l=0.5u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one fifth of the ramp cascode
-XMnd nx nbias vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one sink unit, same drain voltage as the sink
+XMnc nbias ncasc nx vss sg13_lv_nmos w=3.2u l=0.5u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one fifth of a ramp cascode; the steering switch below it drops about 30 mV more in the ramp
+XMnd nx nbias vss vss sg13_lv_nmos w=16u l=1.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ one ramp sink unit, near the sink's drain voltage
 Cwn nbias vss 10f
 
 * Copy for the comparator bias, 24 uA
@@ -150,21 +150,17 @@ XCb3 top vss cap_cmim w=14.1u l=14.1u $ C_BIAS unit
 XCb4 top vss cap_cmim w=14.1u l=14.1u $ C_BIAS unit
 
 * Replica of the ramp's non-MIM load, four times
-* Each group copies what one capacitor carries while it runs, with CIN joined to it. The
-* switch channels that conduct on the ramp node cannot conduct on this low node. The opamp
-* regulates the level that sets the charge, so the ratio needs no trim at tt; a trim capacitor
-* goes here once the extracted netlist gives the ratio.
-XRr top vdd vref vdd sg13_lv_pmos w=72u l=0.13u ng=6 m=4 as=14.28p ad=12.24p ps=87.16u pd=74.56u $ reset switch drain, held off
-XRn vref vss top vss sg13_lv_nmos w=12u l=0.13u ng=2 m=4 as=2.04p ad=4.08p ps=12.68u pd=25.36u $ reset NMOS source, held off
-XRk top vdd top vdd sg13_lv_pmos w=36u l=0.13u ng=4 m=4 as=8.16p ad=6.12p ps=54.72u pd=37.36u $ reset charge dummy
-XRs top vss vss vss sg13_lv_nmos w=16u l=0.3u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ steering drain
-XRtn top vdd top vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ CIN gate NMOS, conducting
-XRtp top vdd top top sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ CIN gate PMOS, both sides and its own well
-XRon top vss vss vss sg13_lv_nmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ other side's CIN gate NMOS, open
-XRop top vdd vref vdd sg13_lv_pmos w=24u l=0.13u ng=3 m=4 as=5.44p ad=10.88p ps=33.36u pd=50.04u $ other side's CIN gate PMOS, open
-XRp top vdd vref vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=4 as=5.1p ad=4.08p ps=34.04u pd=25.36u $ CIN precharge switch, open
-XRc vss top vss vss sg13_lv_nmos w=8u l=0.3u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ comparator gate
-Cwt top vss 60f
+* Each group copies what one ramp node carries while it runs. This node stays between 0 and
+* 0.32 V, so each copy is held off with its far terminals on quiet nodes: the switches as they
+* are during a ramp, the cascode with its gate and source grounded in place of the cascode line
+* and its conducting source, and the comparator's input device in depletion where the original
+* is inverted. The opamp regulates the level that sets the charge, so the ratio needs no trim at
+* tt; a trim capacitor goes here once the extracted netlist gives the ratio.
+XRs top vdd vref vdd sg13_lv_pmos w=32u l=0.13u ng=4 m=4 as=6.8p ad=5.44p ps=45.36u pd=34.72u $ reservoir switch drain, off as in a ramp, its source on VREF for the reservoir
+XRv top vdd vref vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=4 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ VREF switch drain, off as in a ramp
+XRc top vss vss vss sg13_lv_nmos w=16u l=0.5u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode drain, gate overlap to ground for the cascode line
+XRi vss top vss vss sg13_lv_nmos w=12u l=0.4u m=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ comparator input device
+Cwt top vss 28f
 
 * Reference current and bias mirrors
 Xbias sample sc vfb nbias ncasc ncomp idelay vdd vss track_bias

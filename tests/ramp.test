@@ -48,7 +48,7 @@ test ramp-too-few {fewer ramps than the final window fails} -body {
 test ramp-missing-start {a lost start inside the final window fails} -body {
     set cycles [ramp_cycles ramp_settling.txt]
     ramp::swing [lreplace $cycles end-3 end-3] 8 $period 250e-12
-} -returnCodes error -match glob -result {*not one period apart}
+} -returnCodes error -match glob -result {*not one spacing*}
 
 test ramp-error-before {the slope before a time against the final slope} -body {
     set cycles [ramp_cycles ramp_settling.txt]
@@ -74,3 +74,13 @@ test ramp-worst-either-order {the largest magnitude wins with its sign, in eithe
 test ramp-worst-empty {no values fails} -body {
     ramp::worst {}
 } -returnCodes error -match glob -result {*no values*}
+
+test ramp-error-before-uneven {a loop check takes ramps a quarter period early or late as they come} -body {
+    set cycles [ramp_cycles ramp_settling.txt]
+    set moved [lreplace $cycles end-2 end-2 [list [expr {[lindex $cycles end-2 0] + 250e-12}] [lindex $cycles end-2 1]]]
+    format %.3f [ramp::error_before $moved 8 $period 30e-9]
+} -result 0.000
+
+test ramp-mean-invalid {a ramp that misses the window gives no mean} -body {
+    ramp::mean_slope [ramp_cycles ramp_short.txt] 8
+} -returnCodes error -match glob -result {*misses the measuring window}

@@ -118,6 +118,19 @@ test timing-intervals-worst-either-order {the largest error wins, wherever it st
          [intervals [list 0 $large [expr {$large + $small}]] {5 5 5}]
 } -result {{0 0 1 -0.60} {0 0 1 -0.60}}
 
+# One channel 5 ps late: one-cycle intervals alternate by 10 ps, two-cycle intervals are exact
+test timing-intervals-two-cycle {a two-cycle interval is 2T plus both steps, within the tolerance alone} -body {
+    set late 5e-12
+    set good [list 0 [expr {1e-9 + $late}] 2e-9 [expr {3e-9 + $late}] 4e-9]
+    set slow [list 0 [expr {1e-9 + $late}] 2e-9 [expr {3e-9 + $late}] [expr {4e-9 + 0.6 * $lsb}]]
+    set stepped [list 0 [expr {1e-9 + $late + $lsb}] [expr {2e-9 + 2 * $lsb}] [expr {3e-9 + $late + 2 * $lsb}]]
+    list [dict get [timing::interval_faults $good {5 5 5 5 5} 0 $period 0.5 10e-12] wrong] \
+         [dict get [timing::interval_faults $good {5 5 5 5 5} 0 $period 0.5 0.0] wrong] \
+         [dict get [timing::interval_faults $slow {5 5 5 5 5} 0 $period 0.5 10e-12] wrong] \
+         [dict get [timing::interval_faults $stepped {5 6 7 7} 0 $period 0.5 -10e-12] wrong] \
+         [dict get [timing::interval_faults $stepped {5 7 8 8} 0 $period 0.5 -10e-12] wrong]
+} -result {0 4 1 0 1}
+
 test timing-intervals-missing-code {an edge without a code fails} -body {
     timing::interval_faults {1e-9 2e-9} {10 {}} 0 $period 0.5
 } -returnCodes error -match glob -result {*has code ''}

@@ -54,11 +54,11 @@ proc up_to_32 {name} {
     list $edges [lrange $rises 0 $last] [lrange $codes 0 $last]
 }
 
-test whole-wrong-phase {an edge from the wrong quadrant at a boundary step is two wrong intervals} -body {
+test whole-wrong-phase {an edge from the wrong quadrant is two wrong one-cycle and two wrong two-cycle intervals} -body {
     lassign [up_to_32 whole_wrong_phase.txt] edges rises codes
     set faults [timing::interval_faults $rises $codes [expr {[dict get $edges done] + 2e-9}] $period 0.5]
     list [dict get $faults missing] [dict get $faults extra] [dict get $faults wrong] [format %.1f [dict get $faults worst]]
-} -result {0 0 2 32.0}
+} -result {0 0 4 32.0}
 
 test whole-right-phase {the same sequence with every edge in place has no fault} -body {
     lassign [up_to_32 whole_a.txt] edges rises codes
@@ -71,6 +71,34 @@ test whole-lost-edge {a lost edge two cycles after done is counted} -body {
     lassign [up_to_32 whole_lost_edge.txt] edges rises codes
     set faults [timing::interval_faults $rises $codes [expr {[dict get $edges done] + 1e-9}] $period 0.5]
     list [dict get $faults missing] [dict get $faults extra] [dict get $faults wrong]
+} -result {1 0 0}
+
+# Judged on its own alternation, since intervals of one cycle differ by about one LSB
+proc alternating_faults {name} {
+    global period
+    lassign [up_to_32 $name] edges rises codes
+    set start [expr {[dict get $edges done] + 2e-9}]
+    set alternation [timing::alternation $rises $codes $start]
+    set faults [timing::interval_faults $rises $codes $start $period 0.5 $alternation]
+    list [format %.3f [expr {abs($alternation) * 1e12}]] [dict get $faults missing] [dict get $faults extra] [dict get $faults wrong]
+}
+
+test whole-alternating {one channel 4 ps late alternates by 8 ps and passes} -body {
+    alternating_faults whole_alternating.txt
+} -result {8.000 0 0 0}
+
+test whole-alternating-needs-allowance {without the alternation every one-cycle interval is wrong} -body {
+    lassign [up_to_32 whole_alternating.txt] edges rises codes
+    set faults [timing::interval_faults $rises $codes [expr {[dict get $edges done] + 2e-9}] $period 0.5]
+    expr {[dict get $faults wrong] > 4}
+} -result 1
+
+test whole-alternating-wrong-phase {an edge from the wrong quadrant still fails on an alternating record} -body {
+    lindex [alternating_faults whole_alternating_wrong_phase.txt] 3
+} -result 4
+
+test whole-alternating-lost-edge {a lost edge still fails on an alternating record} -body {
+    lrange [alternating_faults whole_alternating_lost_edge.txt] 1 3
 } -result {1 0 0}
 
 test whole-no-done {a run in which done never rises fails} -body {

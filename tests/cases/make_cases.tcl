@@ -36,8 +36,9 @@ proc value_at {points t} {
 
 # Codes held for hold edges each after done; edge i runs at the code that stood a quarter
 # period before edge i - 2, as in the circuit. extra holds a delay error in LSB by code, and
-# faults a delay error in LSB, or "lost", by edge count after done.
-proc write_case {path sequence hold extra high note {faults {}}} {
+# faults a delay error in LSB, or "lost", by edge count after done. Every other edge comes
+# alternate seconds late, as from a second channel with a larger comparator offset.
+proc write_case {path sequence hold extra high note {faults {}} {alternate 0.0}} {
     global period lsb vdd
     set references {}
     set cycles [expr {8 + [llength $sequence] * $hold + 3}]
@@ -53,9 +54,11 @@ proc write_case {path sequence hold extra high note {faults {}}} {
     set outChanges {}
     set pipeline [list $present $present]
     set after 0
+    set parity 0
     foreach reference [lrange $references 1 end-2] {
         set code [lindex $pipeline 0]
-        set delay [expr {200e-12 + ($code % 128) * $lsb}]
+        set delay [expr {200e-12 + ($code % 128) * $lsb + $parity * $alternate}]
+        set parity [expr {1 - $parity}]
         if {[dict exists $extra $code]} {
             set delay [expr {$delay + [dict get $extra $code] * $lsb}]
         }
@@ -189,6 +192,14 @@ write_case [file join $folder whole_wrong_phase.txt] {31 32 127 0} 4 {} 500e-12 
     "the first edge at code 32 comes from quadrant 0 (32 LSB early), the settled delays are right" {7 -32}
 write_case [file join $folder whole_lost_edge.txt] {31 32 127 0} 4 {} 500e-12 \
     "the third edge after done is lost" {3 lost}
+# Four picoseconds on every other edge make one-cycle intervals alternate by 8 ps, about one
+# LSB, while every two-cycle interval stays exact.
+write_case [file join $folder whole_alternating.txt] {31 32 127 0} 4 {} 500e-12 \
+    "every other edge 4 ps late, settled delays exact" {} 4e-12
+write_case [file join $folder whole_alternating_wrong_phase.txt] {31 32 127 0} 4 {} 500e-12 \
+    "as whole_alternating, but the first edge at code 32 comes from quadrant 0 (32 LSB early)" {7 -32} 4e-12
+write_case [file join $folder whole_alternating_lost_edge.txt] {31 32 127 0} 4 {} 500e-12 \
+    "as whole_alternating, but the third edge after done is lost" {3 lost} 4e-12
 
 set slopes [settling_slopes 40]
 write_ramps [file join $folder ramp_settling.txt] $slopes 0.55 \

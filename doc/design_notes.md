@@ -48,7 +48,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Late start on a step back.** A step back needs the earlier phase's select latched before that phase rises 750 ps after the current edge. The select changed about 470 ps after the edge and a slow fallback gate and small latch took 170 ps more, so the start came 2 to 12 ps late. The fallback to quadrant 0 when no select was set was removed (reset sets quadrant 0 and the next-state logic keeps one select), the register flip-flops and the select latch were made larger, and the step-back start is now 1 to 2 ps late in the scratch deck at tt. The gated pulse now ends as soon as the start it cleared is low, so it no longer reaches the window of a step back.
 
-**DAC output above VREF.** In the clock bench VDAC rose to 1.06 V, above the 1.00 V reference, about 450 ps after a slow (about 300 ps) rise of dac0 from the register, and the comparator stand-in fired with no ramp running. The cause is not known yet. Open, listed in `signoff/pending`.
+**DAC output above VREF.** In the clock bench VDAC rose to 1.06 V, above the 1.00 V reference, about 450 ps after a slow (about 300 ps) rise of dac0, and the comparator stand-in fired with no ramp running. The cause was the wide tap-0 end switch, which turned off about 250 ps after the tree had already moved to tap 1, so its rising gate pushed its channel and overlap charge into VDAC, and only the slow path through two tree switches took it back. Each end switch now has a half-width dummy on the output, driven from the complement of its gate. In a scratch deck of the old DAC at ss_cold with 60 fF of load the peak of the same slow-edge case fell to 0.975 V, and in the clock bench of the two-tree DAC VDAC stayed below VREF at every corner. A second decode glitch remains: on a step from tap 0 to tap 30, which is not a step the CDR makes, the tap-31 end switch is on for about 400 ps.
 
 ## Core
 
@@ -101,6 +101,27 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 **Comparator recovery at ss_cold.** The second stage's tail falls to about 0.05 V between ramps at ss_cold and must recover before the crossing, and the output logic, with o1 driving about 16 µm of gate, took about 240 ps from the fall of x to the rearmed output. The preamplifier loads were halved in width, the second-stage tail raised and its mirror narrowed, the output released by a NOR one gate after o1 rises, and the reset pull-down switched on one gate after the edge at 0.8 of the mirror current (at 0.97 it pulled x to the inverter threshold during a long hold). In the comparator bench the delay is 276, 346 and 204 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 282, 199 and 315 ps, and the change across the window −1.4, 0.4 and −0.5 ps, for about 460 µA at tt. The margin at ss_cold (250 ps) and the change at tt (1.2 ps) are still missed. A longer tail device fixed the 1.4-fold excess of tail current at tt but starved the second stage at ss_cold, and the input pair drawn as two fingers raised the noise by 8%.
 
 **Comparator inside the hand-over loop.** Because the comparator delay sits in the loop that the two-capacitor hand-over must close within one period (see the whole-circuit notes), the second stage's tail was raised to six times the bias diode (144 µA), its mirror widened, the first inverter strengthened, and the loads on its output lightened. The series pull-up from o1 to the pulse-end node was removed, which keeps the firing edge light but makes that node fight its pull-up for about 100 ps on rearm. In the comparator bench (`signoff sim bench/blocks.toml comp` on commit 8e71f22, schematic) the delay is 236, 296 and 161 ps at tt, ss_cold and ff_hot, the recovery margin at the top tap 319, 245 and 346 ps, the change across the window −1.9, 1.7 and −0.9 ps, and the current 567 µA at tt. The noise bench gives 0.73, 0.67 and 0.79 ps, as before. Tried and dropped: a low-threshold first inverter (x's floor reached its threshold at ff_hot), six times the tail in the preamplifier (the second stage starved at ss_cold), no reset of x (recovery at ss_cold fell to 18 ps), a reset sink above the mirror current (x sagged to the threshold in a long hold at ss_cold, which the bench's hold check on cmpout alone did not show; the bench now also prints the peak of o1 in the hold, hold_o1_peak_v, 0.5 mV at tt and 1.7 mV at ss_cold on this schematic), an extra resistor-loaded stage, feedback around x and a diode limiter on the preamplifier. The delay is still about 90 ps above what the hand-over needs at tt, and the margin at ss_cold (250 ps) and the change across the window (1.2 ps) are missed. Open.
+
+
+## Two ramp channels
+
+Figures in this section are from design benches and scratch decks at the corner named, on the schematic, as each entry says.
+
+**Comparator sized for offset was too slow.** A first comparator for the two-channel core had a 20 µm² input pair, for an offset σ near 1.5 mV, with 7.3 kΩ loads and a mirror-loaded second stage. Its preamplifier outputs carried about 50 fF, so its time constant was near 380 ps, and in its bench the output took 700 ps at tt and 863 ps at ss_cold at tap 0 and did not rise within the cycle at tap 31 (offset σ 1.53 mV over 20 fixed-seed samples at tt). The pair also drew its gate charge through the tree's output resistance as the ramp approached, which pulled VDAC by 13 mV at tap 0 and 28 mV at tap 31 behind 1 kΩ, tens of picoseconds that depend on the tap. A slower preamplifier has a second problem: tap 0 crosses only 60 ps after the ramp starts, before a stage with a pole much above 20 ps has reached its steady lag, so tap 0 comes earlier than tap 31 by tens of picoseconds. A preamplifier with 8 kΩ loads measured -9 to -11 ps across the window. The comparator is now the second circuit's fast chain with a 12 by 0.4 µm pair, 4 kΩ loads and a level output: 260, 314 and 195 ps at tt, ss_cold and ff_hot, -1.7, -0.6 and -2.3 ps across the window and 257 µA at tt (design bench `comp`). Its offset σ is 5.9 mV over 20 fixed-seed samples at tt (`comp_offset`), against the 1.5 mV budget. Doubling the pair to 24 by 0.4 µm gave 3.8 mV but -12 ps across the window. Open.
+
+**Level output stuck high at ff_hot.** With the self-timed pulse gone, the first output inverter must switch above the floor of the second-stage output, which rests near 0.55 V at 1.32 V, fast and hot. With the pulse circuit's low threshold the output never fell. The first inverter now has a 4 µm PMOS against a 1.5 µm NMOS, a threshold near 0.7 V.
+
+**Comparator bench at one cycle a nanosecond.** Each comparator now runs every second period, and a bench that reset and restarted the same comparator every nanosecond caught it before it had returned low. The bench now runs one cycle every two nanoseconds.
+
+**Reset from a reservoir.** Each channel's reset first shares charge with a 3.8 pF reservoir that VREF refills through about 500 Ω, then joins the capacitor to VREF through a 12 µm switch until its next start. In the channel bench (stand-ins for the multiplexer and comparators) the capacitor started within 0.02 mV of VREF after code 31 at tt but 1.3 mV off after code 0, and VREF moved by up to 3.2 mV at a start or crossing, because the steering turns on in the same stage as the VREF switch opens and part of the sink current is drawn from VREF at each start. A reservoir of a few picofarads behind a resistor sags by its average current times the resistor, 60 to 90 mV after tap 31 for a refill slow enough to keep VREF's current smooth, so the last step from VREF is about 30 fC and lands on some crossing of the other channel. Open.
+
+**Sink current above budget.** The comparator's input and the reset switches' drains add about 85 fF to each 300 fF capacitor (382 fF at 1 GHz in the noise bench at tt), and the loop sets each sink to the slope times that capacitance, about 310 µA, against 240 µA in the plan. Open, with the power row.
+
+**Loop started from the old typed conditions.** The whole-circuit decks typed the tracking loop's nodes at the second circuit's settled values, and the new ramp and comparator load the loop differently (the regulated PMOS gate settles at VDD - 0.713 V at tt instead of VDD - 0.757 V). The cascode bias line, 12 µA into 300 fF, also started from zero and took about 20 ns, during which the sinks carried almost nothing and the loop wound up, then overshot, and the slope on C_A was still 9% off 60 ns later (timing bench at tt). The decks now type the new settled values and the three bias lines.
+
+**Register clocks too short.** The first-edge gate of a channel ends as soon as its start has cleared, about 45 ps after the comparator edge at tt. Clocked by that pulse, the tap registers took 11111 but never 00000, and one bit of the holding register stayed set, so two quadrant selects were high and both starts rose together (timing bench at tt). Each register clock now rises two stages after the gated edge, as before, and falls four inverter delays after the pulse ends.
+
+**Holding register too late for the quadrant register at ss_cold.** At ss_cold a tap-0 crossing before a step back gives its gated edge about 150 ps after the next ramp's phase edge (start 210 ps, ramp to tap 0 about 330 ps, comparator 314 ps). H and the four gates of next-state logic after it could not settle before the quadrant register sampled 250 ps after that edge, and the first multiplexer of the two-channel core started wrong ramps at ss_cold (clock bench). CODE[6:5] is now decoded into a one-hot target before H, since CODE settles long before the gated edge, which leaves one AOI gate and an inverter after H, and two more stages put the quadrant clock about 100 ps later.
 
 ## Tracking loop
 

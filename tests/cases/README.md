@@ -6,6 +6,9 @@
 | whole_b.txt | the same codes with DNL +0.3 LSB at 31/32 and -0.7 LSB at 127/0, duty 35% | make_cases.tcl (generated) |
 | whole_wrong_phase.txt | as whole_a, but the first edge at code 32 comes from quadrant 0, 32 LSB early, while every settled delay is right | make_cases.tcl (generated) |
 | whole_lost_edge.txt | as whole_a, but the third edge after done is lost | make_cases.tcl (generated) |
+| whole_alternating.txt | codes 31, 32, 127, 0 with every other edge 4 ps late, as from a second channel; settled delays exact | make_cases.tcl (generated) |
+| whole_alternating_wrong_phase.txt | as whole_alternating, but the first edge at code 32 comes from quadrant 0, 32 LSB early | make_cases.tcl (generated) |
+| whole_alternating_lost_edge.txt | as whole_alternating, but the third edge after done is lost | make_cases.tcl (generated) |
 | ramp_settling.txt | comparator-input ramps whose slope settles to 0.8 mV/ps, within 1% from the end of ramp 10 (13 ns), with a ripple of ±0.4% | make_cases.tcl (generated) |
 | ramp_late.txt | as ramp_settling, but one ramp inside the final eight is 2% slow | make_cases.tcl (generated) |
 | ramp_short.txt | as ramp_settling, but every ramp stops at 0.80 V, above the lower measuring level | make_cases.tcl (generated) |
