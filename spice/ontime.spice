@@ -13,8 +13,8 @@ Xicalpp calp calb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * The line's current is a fixed multiple of idelay, a copy of the tracking current, and no part
 * of it follows the supply. The trim spans 42 to 11 units so that T/2 stays inside it while the
 * line's fixed part moves with gate speed between ss_cold and ff_hot.
-XMI idelay idelay vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ idelay diode, four units, long for matching
-XMK2 pref idelay vss vss sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ copies three quarters of idelay, about 12 uA at tt, into the reference diode
+XMI idelay idelay vss vss sg13_lv_nmos w=6u l=2u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ idelay diode, six units, long for matching
+XMK2 pref idelay vss vss sg13_lv_nmos w=5u l=2u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ copies five sixths of idelay, about 12.6 uA at tt, so the search ends clear of both ends at ss_cold and ff_hot
 XMBD pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reference diode, 8 units of 1.5 uA at tt
 XMB0 vn pref vdd vdd sg13_lv_pmos w=11u l=1u ng=11 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ base current, 11 units, sets the longest delay and the largest step
 XMB4m br4 pref vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 16 units

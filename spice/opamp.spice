@@ -19,7 +19,7 @@ XM5 out o1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 XM6 out pb vdd vdd sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ load, three times the bias diode
 
 * Miller compensation
-XCc cz out cap_cmim w=22u l=22u $ about 0.7 pF, puts the loop crossover near 11 MHz
+XCc cz out cap_cmim w=28u l=28u $ about 1.2 pF, crossover near 11 MHz and at least 70 degrees of phase margin at every corner
 XRz o1 cz vss rppd w=0.5u l=85u b=0 $ about 44 kohm, its zero near the switched node pole gives the phase lead
 
 Cwo out vss 5f

@@ -23,8 +23,10 @@ XMlb_p late_bn run_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68
 XMlb_n late_bn run_b vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same as channel A
 
 * Reset timing chain
-* Four light stages set how long the capacitor shares charge with its reservoir after the
-* start falls, before it is joined to VREF.
+* Six light stages set how long the capacitor shares charge with its reservoir after the
+* start falls, before it is joined to VREF. With four, sharing ended at ss_cold with the
+* capacitor still below the tap-31 threshold, and the comparator returned too late for the
+* channel's next start.
 XMta1_p tap1_a late_an vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage
 XMta1_n tap1_a late_an vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage
 XMta2_p tap2_a tap1_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage
@@ -33,6 +35,10 @@ XMta3_p tap3_a tap2_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 XMta3_n tap3_a tap2_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage
 XMta4_p tap4_a tap3_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage
 XMta4_n tap4_a tap3_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage
+XMta5_p tap5_a tap4_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage
+XMta5_n tap5_a tap4_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage
+XMta6_p tap6_a tap5_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage
+XMta6_n tap6_a tap5_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay stage
 XMtb1_p tap1_b late_bn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
 XMtb1_n tap1_b late_bn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as channel A
 XMtb2_p tap2_b tap1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
@@ -41,27 +47,31 @@ XMtb3_p tap3_b tap2_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 XMtb3_n tap3_b tap2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as channel A
 XMtb4_p tap4_b tap3_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
 XMtb4_n tap4_b tap3_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as channel A
+XMtb5_p tap5_b tap4_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
+XMtb5_n tap5_b tap4_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as channel A
+XMtb6_p tap6_b tap5_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
+XMtb6_n tap6_b tap5_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as channel A
 
 * Reset switch drive, pool_an low while sharing, fill_an low while joined to VREF
-* Sharing starts one stage after the start falls and ends as tap3 follows it. VREF is joined
+* Sharing starts one stage after the start falls and ends as tap5 follows it. VREF is joined
 * one stage after sharing ends and let go one stage after the start rises, as the sink is
 * steered onto the capacitor.
 XMpa_p1 pool_an run_an vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ends sharing as a ramp starts
-XMpa_p2 pool_an tap3_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ends sharing once the chain has run
+XMpa_p2 pool_an tap5_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ends sharing once the chain has run
 XMpa_n1 pool_an run_an pa vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two in series, about 25 fF of switch gate
-XMpa_n2 pa tap3_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMpa_n1
+XMpa_n2 pa tap5_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMpa_n1
 XMpb_p1 pool_bn run_bn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
-XMpb_p2 pool_bn tap3_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
+XMpb_p2 pool_bn tap5_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
 XMpb_n1 pool_bn run_bn pb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
-XMpb_n2 pb tap3_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
+XMpb_n2 pb tap5_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
 XMfa_p1 fill_an run_an vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lets go of VREF as the start rises
-XMfa_p2 fill_an tap4_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps VREF off while sharing
+XMfa_p2 fill_an tap6_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps VREF off while sharing
 XMfa_n1 fill_an run_an fa vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, modest edge into the VREF switch
-XMfa_n2 fa tap4_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMfa_n1
+XMfa_n2 fa tap6_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMfa_n1
 XMfb_p1 fill_bn run_bn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as channel A
-XMfb_p2 fill_bn tap4_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
+XMfb_p2 fill_bn tap6_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
 XMfb_n1 fill_bn run_bn fb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
-XMfb_n2 fb tap4_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
+XMfb_n2 fb tap6_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as channel A
 
 * Reset switches
 XMsa ramp_a pool_an pool_a vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=5.44p ps=45.36u pd=34.72u $ about 80 ohm, shares with the reservoir within about 150 ps
@@ -71,9 +81,9 @@ XMvb ramp_b fill_bn vref vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p p
 
 * Reservoirs
 XCra pool_a vss cap_cmim w=50u l=50u $ about 3.8 pF, takes the bulk of each reset
-XRra vref pool_a vss rppd w=2u l=3.8u b=0 $ about 500 ohm, refills in about 2 ns so the VREF current changes slowly
+XRra vref pool_a vss rppd w=4u l=3.8u b=0 $ about 250 ohm, refills in about 1 ns; twice that left the reservoir 130 mV low at ss_cold
 XCrb pool_b vss cap_cmim w=50u l=50u $ same as channel A
-XRrb vref pool_b vss rppd w=2u l=3.8u b=0 $ same as channel A
+XRrb vref pool_b vss rppd w=4u l=3.8u b=0 $ same as channel A
 
 * Steering
 * Each side has its own cascode above a switch, so the switches work at the sink drain with
@@ -142,4 +152,8 @@ Cwt3a tap3_a vss 1f
 Cwt3b tap3_b vss 1f
 Cwt4a tap4_a vss 1f
 Cwt4b tap4_b vss 1f
+Cwt5a tap5_a vss 1f
+Cwt5b tap5_b vss 1f
+Cwt6a tap6_a vss 1f
+Cwt6b tap6_b vss 1f
 .ends ramp

@@ -3,18 +3,19 @@
 Cuari is a 7-bit, 1.0 GHz phase interpolator for the receive lanes of a SerDes, on IHP SG13G2 with sg13_lv devices (VDD 1.08 to 1.32 V, -20 to 100 C). It turns four quadrature clocks into one clock whose phase the CDR sets in 128 steps of 7.8125 ps. The two top code bits pick a quadrant, whose clock phase starts a falling ramp, and a comparator fires when the ramp crosses a threshold that the five low bits pick from a resistor string. The ramp's slope and swing are held constant over process, supply and temperature by switched-capacitor ramp-rate tracking against the same 1.00 V reference as the string, so one quadrant of ramp always spans the 32 taps. A divider, a calibrated half-period delay and an XOR restore a 50% duty cycle, and a small successive-approximation loop in SystemVerilog trims that delay after reset.
 
 ```
- CKI+- CKQ+- --> 4x cml2cmos --> ck0 ck90 ck180 ck270 --> qmux --> start_a, start_b, sel_a --> ramp (C_A, C_B, RAMPB) --> CIN --> comp --> cmpout
-                      |                                   ^  |                               ^ nbias                         ^ VDAC    |
-                      v ck0                               |  v dac[4:0]                      |                               |         v
-                    track: /8 SC clock, /4 lclk  ---------|--+-> dac (VREF string) ----------|-------------------------------+     cmpgated
-                      I = C_BIAS * V_FB * f/8  -----------|----------------------------------+                                         |
-                      idelay ------------------------+    CODE[6:0]: holding register, quadrant register, tap register                 v
-                                                     +--------------------------------------------------> ontime: /2, trimmed delay, XOR --> OUT
-                                                                                                            ^ trim, half, cal    | pd
-                                                                                                            +---- sar_cal <------+
+ CKI+- CKQ+- --> 4x cml2cmos --> ck0 ck90 ck180 ck270 --> qmux --> start_a --> ramp A (C_A, sink A) --> ramp_a --> comp A --> cmp_a --+
+                      |                                   |  ^  --> start_b --> ramp B (C_B, sink B) --> ramp_b --> comp B --> cmp_b --+
+                      v ck0                               |  |                     ^ nbias, ncasc            ^ vdac_a, vdac_b          |
+                    track: /8 SC clock, /4 lclk           |  +-- gated edge of each channel (cmp AND own start) <--------------------+
+                      I = C_BIAS * V_FB * f/8 ------------|--------------------------+                       |
+                      idelay ----------+                  +--> tap_a, tap_b --> dac: one string, two trees --+
+                                       |                       CODE[6:0]: H (target quadrant), tap registers, quadrant register
+                                       +-----> ontime: /2 (q, qb), trimmed delay, XNOR --> OUT      cmpgated (A or B) --> ontime
+                                                 ^ trim, half, cal | pd
+                                                 +---- sar_cal <---+
 ```
 
-Each cycle's ramp runs on one of two capacitors, which take turns, so each has two periods to return to VREF and the comparator's recovery stays out of the cycle. The comparator input follows the running capacitor and is precharged to VREF between ramps. CODE passes a pipeline with a latency of two output cycles, which applies the quadrant at a fixed delay after each ramp start and the tap after each crossing.
+The ramp has two channels, A and B, which take turns: cycle n ramps on one and cycle n+1 on the other. Each channel has its own 300 fF capacitor, its own cascoded sink steered against the RAMPB dummy, its own reset from a local reservoir and VREF, its own comparator, whose input sits on the capacitor, and its own tree of the DAC, so nothing is handed from one channel to the other. A channel's comparator rising while its own start is high is that cycle's edge; it clears that start, and the two channels' gated edges are ORed into `cmpgated`. CODE passes a pipeline with a latency of two output cycles: the running channel's tap register and the holding register take CODE at its gated edge, and the quadrant register takes the holding register a fixed time after the next ramp's phase edge, so ramp k + 2 runs on the same channel as ramp k with the tap and quadrant of one CODE sample.
 
 The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `doc/design_notes.md`, the review of the plan in `doc/design_review.rst`, and the cost of each bench in `doc/benchmarks.md`.
 
@@ -43,7 +44,9 @@ The project needs the sign-off command `signoff`, ngspice 45 with XSPICE and d_c
 | `make sim` | builds the co-simulated calibration logic and runs the whole circuit at the typical corner, printing its figures |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make BENCH` | runs one bench of the sign-off configuration (`pi`, `walk`, `ramp`, `loop`, `noise`, `ontime`) at `CORNER` (default tt) |
-| `make clock`, `make comp` | runs a design bench of the multiplexer or the comparator (`bench/blocks.toml`, outside sign-off) |
+| `make clock`, `make comp`, `make channel`, `make delayline` | runs a design bench of the multiplexer and DAC, the comparator, one ramp channel or the delay line (`bench/blocks.toml`, outside sign-off) |
+| `make comp_offset` | runs the comparator's offset bench with 20 fixed-seed mismatch samples at tt |
+| `make timing` | runs the whole circuit through codes 0 and 31 and a boundary in both directions at `CORNER`, and prints the cycle-timing figures |
 
 CI (`.ci/run`) installs what it needs, builds from source and runs `make check`.
 
@@ -51,7 +54,7 @@ CI (`.ci/run`) installs what it needs, builds from source and runs `make check`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: `cml2cmos`, `qmux`, `dac`, `opamp`, `track`, `ramp`, `comp`, `ontime`, the core (`core`), the co-simulation wrapper of the logic (`sar_cal`) and the top level (`cuari`) |
+| `spice/` | one subcircuit a block: `cml2cmos`, `qmux`, `dac`, `opamp`, `track`, `ramp` (both channels), `comp` (used twice), `ontime`, the core (`core`), the co-simulation wrapper of the logic (`sar_cal`) and the top level (`cuari`) |
 | `rtl/` | the calibration logic `sar_cal` and its co-simulation wrapper |
 | `bench/` | ngspice decks, the Tcl drivers of the command benches, and the design benches' configuration |
 | `scripts/` | Tcl procedures that turn waveforms into figures |

@@ -2,7 +2,7 @@
 
 Cuari is a 7-bit phase interpolator for a 1.0 GHz clock. From four quadrature phases it makes one clock, OUT, whose delay the CDR sets with CODE[6:0] in steps of T/128 = 7.8125 ps. It is built on IHP SG13G2 with sg13_lv devices for a supply of 1.08 to 1.32 V and a junction temperature of -20 to 100 C.
 
-This is the second cut. Every block exists as a transistor-level schematic with two ramp capacitors taking turns and a pipelined code path, and each block runs in its own bench at the typical corner, but the whole circuit does not yet meet its step and interval figures (see Known limitations). The corners, the layout, the real-number model and the logic's own benches are not done yet. `signoff/pending` lists every open item.
+This is the third cut. Every block exists as a transistor-level schematic, with two ramp channels, each with its own capacitor, sink, reset and comparator, and a pipelined code path, and the whole circuit runs one ramp a cycle at every corner (see Results). The layout, the real-number model and the logic's own benches are not done yet. `signoff/pending` lists every open item.
 
 ## Pins
 
@@ -21,15 +21,15 @@ This is the second cut. Every block exists as a transistor-level schematic with 
 
 ### Ramp and threshold
 
-Each cycle one of the four phases starts a falling ramp from VREF on one of two 300 fF MIM capacitors, C_A and C_B, which take turns. A capacitor that is not ramping is held at VREF by its own PMOS reset switch, so each capacitor has two periods to return to VREF. A cascoded NMOS sink of 5·I_track, steered three ways (C_A, C_B and the RAMPB dummy), pulls the running capacitor down at S = 5·I_track/C_total and otherwise runs into the dummy, so it never turns off. The comparator input CIN follows the running capacitor through a CMOS transmission gate. Between two ramps CIN is held at VREF by its own precharge switch, and it moves from the old capacitor to the next one break before make once the old ramp has ended and the turn has reached the next capacitor, so the next capacitor takes no charge from the old ramp level. A capacitor's steering gate rises only once CIN has joined it, so no ramp leaves VREF unseen by the comparator. A comparator fires when CIN falls below VDAC, one of 32 taps of a resistor string on VREF, and its output stage returns low by itself after each edge. Code c of a quadrant then crosses (0.05 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
+Each cycle one of the four phases starts a falling ramp from VREF on one of two channels, A and B, which take turns. A channel is a 300 fF MIM capacitor, its own cascoded NMOS sink of 5·I_track steered against the RAMPB dummy, its own reset, and its own comparator, whose input sits on the capacitor. While a channel's start is high its sink pulls the capacitor down at S = 5·I_track/C_total, and otherwise runs into RAMPB, which an always-on PMOS holds near VDD, so no sink ever turns off. When the start falls the capacitor first shares charge with its own 3.8 pF reservoir, which VREF refills through a resistor, and is then joined to VREF until its next start, at least 1750 ps later. The comparator's output is high while its ramp is below its own threshold, one of 32 taps of a resistor string on VREF, reached through that channel's own tree. Code c of a quadrant then crosses (0.05 + 0.00625·c)·VREF/S after the ramp starts, one LSB a code.
 
-The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF MIM units and a four-times replica of the running capacitor's other load, is charged to V_FB and emptied at f/8, so it draws C_BIAS·V_FB·f/8 from the node it is switched on. An opamp holds that node at V_FB = 0.32·VREF, a tap of the DAC string, by driving a PMOS source, and the source current is mirrored five times into the ramp sink. One quadrant of ramp is then S·T/4 = 5·(C_BIAS/C_total)·V_FB/32 = 0.2·VREF, which is exactly the span of the 32 taps. The clock frequency, VREF, the sheet resistance and the MIM density cancel.
+The slope is held by switched-capacitor ramp-rate tracking. C_BIAS, four 300 fF MIM units and a four-times replica of one ramp node's other load, is charged to V_FB and emptied at f/8, so it draws C_BIAS·V_FB·f/8 from the node it is switched on. An opamp holds that node at V_FB = 0.32·VREF, a tap of the DAC string, by driving a PMOS source, and the source current is mirrored five times into each ramp sink. One quadrant of ramp is then S·T/4 = 5·(C_BIAS/C_total)·V_FB/32 = 0.2·VREF, which is exactly the span of the 32 taps. The clock frequency, VREF, the sheet resistance and the MIM density cancel.
 
 ### Quadrant select and code timing
 
-Each phase holds its quadrant's select bit in a latch while the phase is high, and opens a window from its rising edge, if selected, to the fall of the phase before it a quarter period later. The window sets the start latch of the capacitor whose turn it is, so a change of quadrant can never give a start a runt or an extra edge. The turn changes on the quadrant clock, a quarter period after the selected edge, and goes to the ramp as sel_a. The first comparator edge of a ramp clears its start and is passed on as cmpgated. A start is cleared only once the turn has passed to the other capacitor, so a late comparator edge of one ramp never clears the next start, and later comparator edges in the same cycle find no start to clear.
+Each phase holds its quadrant's select bit in a latch while the phase is high, and opens a window from its rising edge, if selected, to the fall of the phase before it a quarter period later. The window sets the start latch of the channel whose turn it is, so a change of quadrant can never give a start a runt or an extra edge. The turn changes on the quadrant clock, after the window that started the ramp has closed. A channel's comparator rising while its own start is high clears that start, and the two channels' gated edges are ORed into cmpgated, one edge a cycle. A comparator still high when its start is low is ignored, and a channel whose edge was lost has its comparator high, so its start clears as soon as it is set again.
 
-The code path is a pipeline with a latency of two output cycles. A holding register takes CODE shortly after each comparator edge, the quadrant register takes its two top bits at a fixed delay after the next ramp starts, and the tap register takes its five low bits at the following comparator edge, so tap and quadrant from one CODE sample act on the same ramp. The quadrant register moves at most one quadrant a cycle. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
+The code path is a pipeline with a latency of two output cycles. At a channel's gated edge its own tap register takes CODE[4:0] and the holding register takes the target quadrant, decoded from CODE[6:5]. The quadrant register takes the next select from the holding register two stages after the quadrature edge that follows the next ramp's phase edge, and moves at most one quadrant a cycle, so ramp k + 2 runs on the channel of ramp k with the tap and quadrant of one CODE sample. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
 
 | CODE change from one OUT cycle to the next | Specified behaviour |
 |---|---|
@@ -39,22 +39,22 @@ The code path is a pipeline with a latency of two output cycles. A holding regis
 
 ### Duty cycle
 
-cmpgated clocks a divide-by-2 (DIV). A delay line of two current-starved stages delays DIV by Td, and OUT = DIV xor DIVD is high for Td after each comparator edge, so Td = T/2 gives a 50% duty cycle. The starve current is set by five binary-weighted branches and a half-step branch, and comes from the tracking loop (`idelay`), so that the line's delay follows the period, less a small current that grows with VDD and is meant to cancel the line's own speed-up with supply.
+cmpgated clocks a divide-by-2 whose master latch follows qb while the clock is low and whose slave is a NAND set-reset latch, set or reset by one of two identical NANDs at the clock edge, so q and qb each rise through the same gates. A delay line of two current-starved stages delays q by Td, and OUT = q xor DIVD is high for Td after each comparator edge, so Td = T/2 gives a 50% duty cycle. OUT rises after either state of the divider through identical reference paths (ref from q, refb from qb) at the top of identical XNOR stacks. The starve current is set by five binary-weighted branches and a half-step branch, and comes from the tracking loop (`idelay`).
 
-After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck0, and an arbiter of cross-coupled NANDs behind matched buffers decides whether the delayed ck0 or ck180 rose first. The logic tries the five trim bits from the top, one lclk cycle each, then turns on the half step, drops `cal` and raises DONE, 30.4 input cycles after reset release (ontime bench of the run below, every corner). OUT carries extra edges during calibration and is a clock only once DONE is high.
+After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck0, and an arbiter of cross-coupled NANDs behind matched buffers decides whether the delayed ck0 or ck180 rose first. The detector's line side is taken after the XNOR's complement input, so that the calibration includes the inverter that every other fall of OUT passes through. The logic tries the five trim bits from the top, one lclk cycle each, then turns on the half step, drops `cal` and raises DONE, about 30 input cycles after reset release. OUT carries extra edges during calibration and is a clock only once DONE is high.
 
 ## Blocks
 
 | Block | Function | Notes |
 |---|---|---|
 | `cml2cmos` | one CML-to-CMOS phase, four with inputs swapped | NMOS pair, PMOS mirror, rppd tail, two inverters; no bias from the tracking loop |
-| `qmux` | select latches, phase windows, start latches, turn flip-flop, first-edge gate, code pipeline | the code registers reset to code 0 with RST_N; ramps go on during reset |
-| `dac` | 5.3 kΩ string of 160 equal rppd units from VREF, predecoded 8:1 then 4:1 PMOS tree | folded tap order in odd groups; direct switches for taps 0 and 31; tap 0 at 0.950·VREF, V_FB at 0.32·VREF |
+| `qmux` | select latches, phase windows, start latches, turn flip-flop, one first-edge gate a channel, holding, tap and quadrant registers | the code registers reset to code 0 with RST_N; ramps go on during reset |
+| `dac` | 5.3 kΩ string of 160 equal rppd units from VREF, two predecoded 8:1 then 4:1 PMOS trees | folded tap order in odd groups; direct switches for taps 0 and 31 with half-size dummies; tap 0 at 0.950·VREF, V_FB at 0.32·VREF |
 | `opamp` | two-stage Miller opamp of the tracking loop | PMOS input, L = 2 µm, own rppd bias |
 | `track` | /8 non-overlapping SC clock, /4 lclk, C_BIAS with replica, filter, bias mirrors | one dummy divider input on each of ck90, ck180, ck270; a current copy (`idelay`) for the delay line |
-| `ramp` | two reset-to-VREF capacitors taking turns, three-way steered cascoded sink, RAMPB dummy, CIN gates and precharge | half-size dummies take back the reset switches' release charge |
-| `comp` | NMOS-input preamplifier with rppd loads, second stage, pulse output | output returned low after each edge; both tails mirrored from the tracking loop |
-| `ontime` | divide-by-2, trimmed starved delay line, XNOR, cal muxes, arbiter | starve current from the tracking loop (`idelay`) |
+| `ramp` | two channels, each a capacitor, a cascoded sink steered against RAMPB and a reset from a reservoir and VREF | RAMPB held from VDD |
+| `comp` | NMOS-input preamplifier with rppd loads, mirror-loaded second stage, two inverters; one a channel | level output; both tails mirrored from the tracking loop |
+| `ontime` | divide-by-2 with a set-reset slave, trimmed starved delay line, XNOR, cal muxes, arbiter | starve current from the tracking loop (`idelay`) |
 | `sar_cal` | calibration logic, SystemVerilog | co-simulated through d_cosim and Verilator |
 
 ## Results
