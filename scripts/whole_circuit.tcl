@@ -85,16 +85,14 @@ proc whole::deck {folder header netlist includes release stop powerFrom powerTo}
     lappend lines "Vvdd vdd 0 {vdd}"
     lappend lines "Vvref vref_source 0 {vref}"
     lappend lines "Rvref vref_source vref 10"
+    # Under uic ngspice turns .ic into device initial conditions, which the kit's OSDI devices
+    # do not take, so each typed node is instead held at its value through 10 ohm for the
+    # first 3 ns and then let go.
     variable loopStart
-    if {[llength $loopStart]} {
-        set conditions {}
-        dict for {node value} $loopStart {
-            if {![string is double -strict $value]} {
-                set value "{$value}"
-            }
-            lappend conditions "v($node)=$value"
-        }
-        lappend lines ".ic [join $conditions { }]"
+    set index 0
+    dict for {node value} $loopStart {
+        lappend lines "Bstart$index 0 $node I=(time < 3n) ? (($value) - v($node))/10 : 0"
+        incr index
     }
 
     lappend lines "" "* bench CML, 0.3 V p-p a side about VDD - 0.3 V, 50 ohm, 60 ps 20-80% edges"

@@ -123,6 +123,10 @@ Figures in this section are from design benches and scratch decks at the corner 
 
 **Holding register too late for the quadrant register at ss_cold.** At ss_cold a tap-0 crossing before a step back gives its gated edge about 150 ps after the next ramp's phase edge (start 210 ps, ramp to tap 0 about 330 ps, comparator 314 ps). H and the four gates of next-state logic after it could not settle before the quadrant register sampled 250 ps after that edge, and the first multiplexer of the two-channel core started wrong ramps at ss_cold (clock bench). CODE[6:5] is now decoded into a one-hot target before H, since CODE settles long before the gated edge, which leaves one AOI gate and an inverter after H, and two more stages put the quadrant clock about 100 ps later.
 
+**Reset too slow at ss_cold.** With a four-stage sharing window and a 500 Ω refill resistor, the reservoir sat about 130 mV below VREF at ss_cold, sharing ended with the capacitor near 0.79 V, and the 12 µm VREF switch took the rest slowly. After a tap-31 ramp the comparator returned low only about 10 ps before its channel's next phase edge, and in the ramp bench every third ramp of a channel was lost (`signoff sim signoff/cuari.toml ramp --corner ss_cold`). A 48 µm sharing switch made it worse, because its larger gate slowed the sharing window further. Sharing now lasts six stages and the refill resistor is 250 Ω: in a scratch copy of the ramp bench at ss_cold the capacitor reaches 0.93 V by sharing, the comparator is low 320 ps before the next start, and no ramp is lost.
+
+**Tracking loop at 54.8° at ff_hot.** The new sink units, replica and loads moved the averaged switched-capacitor resistance from 4.1 to 5.3 kΩ at tt, and the loop's phase margin fell to 62.1° at tt and 54.8° at ff_hot (loop bench), below the 55° row. The Miller capacitor is now 1.2 pF instead of 0.7 pF: 75.6°, 86.8° and 70.4° at tt, ss_cold and ff_hot.
+
 ## Tracking loop
 
 Settling figures in this section are from a scratch deck of the track block with an ideal load, which is not kept in the project; the phase margins are from the loop bench. They are design steps, not sign-off figures.
@@ -151,13 +155,21 @@ Settling figures in this section are from a scratch deck of the track block with
 
 **Line current from the tracking loop.** The line's starve current now comes from the tracking loop (`idelay`, a PMOS copy of the loop's reference) instead of the peaking reference, so that its delay would follow the period. Four failures met on the way: the new port first reached no device, so the line had no current; with starve devices wider than the 0.5 µm rail switches the switches set the current, and doubling it changed the delay by only about 25% (the switches are now wider); at 1.08 V, ss_cold, the 0.15 µm trim units had 0.14 V across them and the summed current saturated (the units are now 1 µm by 1 µm); and a line of four starved stages, meant to let each node finish its swing within the 500 ps calibration half-period, took about 900 ps because each stage loads the next (the line has two stages again). MIM load capacitors on the line nodes, meant to follow C_BIAS over corners, needed about twice the current and were taken out.
 
-**Trim range at the corners.** With the tracked current the search ends at code 11 at tt (49.0% duty after calibration), at code 27 at ff_hot with only 4 codes to the top and a 14.8 ps step, and at code 0 at ss_cold, where the duty stays at 61.0% (ontime bench, `signoff sim` at each corner). The cause is the fixed part of the line, its output buffers and the switches' turn-on, which scales with gate speed (an FO4 is about 1.5 times slower at ss_cold than at tt) while I_track follows only C_BIAS, V_FB and f. The tracked current alone does not cover the corners, and the line needs a delay made mostly of a tracked ramp or a current that also follows gate speed. Open, listed in `signoff/pending`.
+**Trim range at the corners.** With the tracked current the search ends at code 11 at tt (49.0% duty after calibration), at code 27 at ff_hot with only 4 codes to the top and a 14.8 ps step, and at code 0 at ss_cold, where the duty stays at 61.0% (ontime bench, `signoff sim` at each corner). The cause is the fixed part of the line, its output buffers and the switches' turn-on, which scales with gate speed (an FO4 is about 1.5 times slower at ss_cold than at tt) while I_track follows only C_BIAS, V_FB and f. The tracked current alone does not cover the corners, and the line needs a delay made mostly of a tracked ramp or a current that also follows gate speed. Open, listed in `signoff/pending`. The starve bias was reworked for the two-channel core: the supply-driven subtraction is gone, the base current is 11 units instead of 20, so the trim spans 42 to 11 units, and every multi-unit device is one instance with its own mismatch draw. In the delay-line bench with 12 µA of idelay scaled by the MIM corner, the search ended at codes 22, 8 and 25 at tt, ss_cold and ff_hot, with steps of 11.7, 4.3 and 15.3 ps. With the tracking loop's own idelay, which is nearly the same at every corner, it ends at codes 21, 0 and 25 with steps of 14.2, 2.5 and 20.6 ps (on-time bench, five sixths of idelay): the line needs about three times more current at ss_cold than at ff_hot, which a 5-bit binary trim with at least 20 units at ff_hot cannot span. Open: a current that follows gate speed, or a sixth bit.
 
 **Supply compensation on the tracked current.** A current of (VDD - Vgs)/R taken off `idelay` before the mirror was meant to cancel the line's speed-up with supply, but it is too weak: after calibration at 1.20 V the duty at 1.32 V is 43.8% at tt, and after calibration at 1.08 V it is 39.6%. A stronger subtraction would leave almost no current at ff_hot, where that current is largest and I_track smallest, so the compensation must scale with `idelay` itself. Open, listed in `signoff/pending`.
 
 **Arbiter offset from a stronger line driver.** Upsizing the `divd` inverter unbalanced it against the `ref` side and gave 54.3% duty after calibration at tt. Matched 0.5/1 µm drivers on both sides gave 49.8% in that run.
 
 **Wide output pulse from the XNOR.** A weak XNOR pull-up added about 22 ps to the average high time. Its PMOS was widened to 2.3 µm, a setting tuned at tt only.
+
+**OUT alternating by 240 ps.** In pi at tt on the second circuit OUT's intervals alternated 880 and 1120 ps while the comparator edges were uniform. The divider's output rose and fell through different transistors, and in the XNOR the reference's rise acted at the top of one stack while its fall waited for its complement, one inverter later, at the bottom of the other. The divider's slave is now a NAND set-reset latch that one of two identical NANDs sets or resets at the clock edge, so q and qb each rise first through the same gates, and ref and refb come from q and qb through identical mux legs and buffers to the top of identical XNOR stacks. In the on-time bench, whose cmpgated is a square wave, odd less even is -3.0, -4.2 and -2.2 ps at tt, ss_cold and ff_hot. The set NAND first took the master's transmission-gate node and the reset NAND an inverter output; both now take inverter outputs.
+
+**Duty moved by the latch's second transition.** q falls one latch stage, 65 to 76 ps at tt, after qb rises, and the line is driven from q, so every other fall of OUT came late and the duty after calibration was 58% at tt. Every other fall of OUT also passes the XNOR's complement inverter, about as long, so the two high times came out nearly equal (556 and 549 ps), and the error was the calibration's. The detector's line side is now taken from divdb through one minimum-size inverter, so it lags OUT's fall by about as much as the reference side lags OUT's rise: 52.2% at tt.
+
+**Tracked current larger than designed for.** The line's trim was sized for 12 µA of idelay at tt, but the new core's loads raise I_track, and idelay is 15.1, 15.7 and 13.2 µA at tt, ss_cold and ff_hot (on-time bench, loop settled). With three quarters of idelay the search ended at code 0 at ss_cold (56.4% duty), and one to one would push ff_hot past the top. The reference now takes five sixths, which still ends at code 0 at ss_cold (see the trim range above). Note that idelay hardly moves with corner, while the line needs more current at ss_cold, so the range is tight at both ends.
+
+**On-time bench released reset before the loop had moved.** The bench starts the tracking loop from typed tt levels and released reset at 24 ns, while at ss_cold and ff_hot the loop was still moving: idelay drifted by +22% and -18% during calibration. Reset is now released at 64 ns.
 
 ## Benches
 
