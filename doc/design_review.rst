@@ -265,16 +265,16 @@ was reviewed by hand with the second circuit's measured delays.
      - serious
      - Each channel has its own cascoded sink of five 22 µm² units steered against the RAMPB
        dummy, so no start waits for the other channel.
-     - ``timing`` (node_at_edge_tap31, slope_at_edge_ratio, each channel) at every corner;
-       ``pi`` (dnl_lsb) at every corner
+     - ``timing`` (node_at_edge_tap31, slope_at_edge_ratio, each channel), one design run at
+       tt; ``pi`` (dnl_lsb) gives no figure yet
    * - T2
      - A reset burst from VREF after code 31 at ss_cold cannot end before the other channel
        starts, so that channel starts millivolts low.
      - serious
      - The bulk of each reset comes from a 3.8 pF reservoir that VREF refills through about
        500 Ω; only the last step comes from VREF.
-     - ``timing`` (vref_deviation, start_level_after_code0 and code31, each channel) at every
-       corner; the 0.5 mV budgets are not met (``signoff/pending``, vref_budget)
+     - ``timing`` (vref_deviation, start_level_after_code0 and code31, each channel), one
+       design run at tt; the 0.5 mV budgets are not met (``signoff/pending``, reset_budget)
    * - T3
      - Comparator offsets alternate OUT's intervals by 2ΔV/S, and a 1 LSB bound would need
        input devices too large for the delay and power budgets.
@@ -291,8 +291,8 @@ was reviewed by hand with the second circuit's measured delays.
      - The quadrant register is clocked from the quadrature edge 250 ps after the next ramp's
        phase edge, two stages later, and H holds a one-hot target decoded before it, so only
        one gate lies between H and the register.
-     - ``timing`` (select_change_min and max) at every corner; ``pi`` (bad_steps) at every
-       corner
+     - ``timing`` (select_change_min and max), one design run at tt; ``pi`` (bad_steps) gives
+       no figure yet
    * - T5
      - pi at 300 ns and the walk at 320 ns cost about 50 CPU-minutes each, and CI 338 to 456
        CPU-minutes before faults, model and flow.

@@ -23,17 +23,20 @@ The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `d
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. No figure comes from an extracted layout or from the real-number model, which is not built yet. Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The whole circuit runs one ramp a cycle on alternating capacitors at tt, and the next capacitor now waits for the comparator input before it leaves VREF. The loop of ramp, comparator and hand-over does not yet fit in one period after a code near 31 at tt, so pi and walk give no figures yet (see `signoff/pending` and the design notes).
+Both ramp channels run one ramp a cycle from power-up at every corner, the tracking loop settles within 190 ns, and the swing holds at every corner with mismatch. The whole circuit runs through all of pi's codes at tt and ff_hot, but pi and the walk stop at their loop check, so the whole-circuit rows have no figure yet (see `signoff/pending` and the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, 8 mismatch samples | 170 to 230 mV | no figure | no figure | 181.5 to 189.0 mV | ramp | open |
-| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 116.4 to 159.4 ns (5 of 8 samples) | ramp | open |
-| Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.66 ps | 0.79 ps | noise | within the stretch limit |
-| DNL, duty, power, function | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
+| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 197.2 to 203.3 mV | 182.7 to 189.9 mV | 208.9 to 215.7 mV | ramp | met |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | 143.4 to 187.4 ns | 141.4 to 176.4 ns | 160.4 to 171.4 ns | ramp | met |
+| Tracking-loop phase margin | ≥ 55° | 75.6° | 86.8° | 70.4° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.63 ps | 0.64 ps | 0.65 ps | noise | within the stretch limit |
+| Duty after calibration, on-time bench | 47 to 53% | 53.0% (code 21) | 55.5% (code 0) | 50.5% (code 25) | ontime | open at ss_cold |
+| DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit 8e71f22, with 8 fixed-seed mismatch samples at each corner for the ramp bench, whose multiplexer stand-in gives no swing or settling at tt and ss_cold (see the datasheet).
+Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit fefc383, with 8 fixed-seed mismatch samples at each corner for the ramp bench.
+
+Read from pi's own record with its loop check set aside, which is not a sign-off figure, the whole circuit at tt gives DNL -1.04 LSB (at 31/32), duty 52.98%, 48 bad steps, 3.91 mW and an odd-against-even difference of 2.6 ps, and at ff_hot DNL 1.99 LSB and duty 47.7%. Within each quadrant the first 15 codes are spaced about 9.3 ps and the last 15 about 6.8 ps at tt, because the ramp is slower over its first tens of millivolts.
 
 ## Using it
 

@@ -6,25 +6,29 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 
 | Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
 |---|---|---|---|---|---|
-| ramp | core with two capacitors: track, ramp, comparator; XSPICE stand-in for qmux | 400 ns | 453 to 631 s (ss_cold), 595 to 771 s (tt), 805 to 918 s (ff_hot), nominal and mismatch samples | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the `signoff run` below |
+| ramp | core with two channels from power-up: track, ramp, both comparators; XSPICE set-reset stand-in for qmux | 200 ns | 192 to 326 s, 120 CPU-minutes over the 27 runs | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the CI run below |
 | loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
-| noise | DAC, frozen ramp and comparator, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
-| ontime | on-time generator, calibration logic and the tracking loop from typed initial conditions | 108 ns, several supply runs | about 10 minutes (tt, ss_cold) and 15 minutes (ff_hot) of wall time | 3 | the `signoff run` below |
-| pi | whole circuit with the logic in d_cosim | 354 ns | about 59 CPU-minutes at tt, 46 at ss_cold and 66 at ff_hot (wall time of each run, one core each) | 3 | the `signoff run` below |
-| walk | whole circuit with the logic in d_cosim | 334 ns | about 55 CPU-minutes at tt (wall time of the run, one core) | 1 | the `signoff run` below |
+| noise | DAC, frozen ramp and comparators, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
+| ontime | on-time generator, calibration logic and the tracking loop, reset released at 64 ns | 148 ns, three supply runs | about 13, 13 and 21 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
+| pi | whole circuit with the logic in d_cosim, reset released at 70 ns | 274 ns | about 49, 31 and 55 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
+| walk | whole circuit with the logic in d_cosim, reset released at 70 ns | 261 ns | about 44 CPU-minutes at tt | 1 | the CI run below |
 
-The run below is `.ci/run` on a clean clone of commit 8e71f22 with an empty HOME, on eight cores. The ramp bench costs about 305 CPU-minutes in CI, 27 runs of 400 ns at 8 to 15 CPU-minutes each, and pi about 171 CPU-minutes over its three corners, about 10 s of CPU a simulated ns. With the walk, loop, noise and on-time runs, CI needed roughly 570 CPU-minutes and took 6157 s (103 minutes) of wall time, ending SIGNOFF OPEN with exit 0. That is far more than its budget of 200 CPU-minutes, which is listed in `signoff/pending`, and on a machine with two cores it would not finish within CI's 120 minutes.
+The CI run is `.ci/run` on a clean clone of commit fefc383 with an empty HOME, on eight cores: it ended SIGNOFF OPEN with exit 0 after 3914 s (65 minutes), with 74 unit tests passed. Each simulation runs on one core, so the wall time of each run, taken from its files, stands for its CPU time; some of the time one more design run shared the machine. The benches took about 348 CPU-minutes in all: ramp 120, pi 135, walk 44, on-time 47, loop and noise about 2. That is just under the 350 CPU-minute target, but CI took 65 minutes against 60, and pi at ff_hot took about 55 CPU-minutes against 50 for one run. These are listed in `signoff/pending` (ci_time). pi and the walk stopped at their loop check after the full simulation, so their cost is that of a complete run.
 
 ## Design benches outside sign-off
 
 | Bench | Circuit | Simulated | CPU | Run |
 |---|---|---|---|---|
-| clock | four cml2cmos, qmux and DAC, ramp and comparator stand-ins | 61 ns | 834 s at tt | `signoff sim bench/blocks.toml clock --corner tt --samples 0` |
-| comp | comparator with its bias | 10 ns | about 3 s | `signoff sim bench/blocks.toml comp --corner tt --samples 0` |
+| timing | whole circuit through codes 0, 31, 32 and 31 | 154 ns | about 22 minutes at tt (wall time, beside other runs) | `signoff sim bench/blocks.toml timing --corner C` |
+| clock | four cml2cmos, qmux and DAC, ramp and comparator stand-ins | 48 ns | about 10 minutes at tt | ngspice on the deck, as the multiplexer's design runs |
+| comp | comparator with its bias, one cycle every 2 ns | 13 ns | a few seconds | `signoff sim bench/blocks.toml comp --corner C --samples 0` |
+| comp_offset | DC sweep of the comparator's trip point | DC | about 1 minute for 20 samples | `signoff sim bench/blocks.toml comp_offset --corner tt --samples 20` |
+| channel | track and both ramp channels with comparator and multiplexer stand-ins | 49.5 ns | 80 to 102 s | `signoff sim bench/blocks.toml channel --corner C --samples 0` |
+| delayline | on-time generator with cal held high, fixed idelay | trim sweep and search | 75 to 90 s | `signoff sim bench/blocks.toml delayline --corner C --samples 0` |
 
 ## Maximum time step
 
-The benches give ngspice's transient a maximum step on purpose (`.tran 10p STOP 0 TMAX`), because `.tran 10p` alone also caps the step at 10 ps. On the ramp deck at tt, with an intermediate version of the two-capacitor core during design, a maximum step of 20 ps and one of 50 ps gave per-cycle slopes 0.016% apart at the same CPU time (471 s); that run is not repeated on this schematic, and the comparison against 10 ps ran on a circuit that did not work and is not kept. The ramp bench uses 20 ps, and pi and walk use 50 ps, which is not yet compared against a finer step on the whole circuit.
+The benches give ngspice's transient a maximum step on purpose (`.tran 10p STOP 0 TMAX`), because `.tran 10p` alone also caps the step at 10 ps. On the ramp deck at tt, with an intermediate version of the two-capacitor core during design, a maximum step of 20 ps and one of 50 ps gave per-cycle slopes 0.016% apart at the same CPU time (471 s); that run is not repeated on this schematic, and the comparison against 10 ps ran on a circuit that did not work and is not kept. The ramp bench, pi and the walk now all use 50 ps; neither the two-channel core nor the whole circuit has been compared against a finer step.
 
 ## Earlier records
 

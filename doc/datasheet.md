@@ -59,37 +59,65 @@ After reset the calibration logic (`sar_cal`, on lclk = f/4) puts the line on ck
 
 ## Results
 
-Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, in the `signoff run` of `.ci/run` on a clean clone of commit 8e71f22, with 8 fixed-seed mismatch samples a corner for the ramp bench. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
+Every figure is from a schematic simulation at the corner named, with trapezoidal integration and reltol = 1e-3, in the `signoff run` of `.ci/run` on a clean clone of commit fefc383, with 8 fixed-seed mismatch samples a corner for the ramp bench, unless a line says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and none from the real-number model, which is not built yet. The area is not known until the core is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Ramp swing, 8 mismatch samples | 170 to 230 mV | no figure | no figure | 181.5 to 189.0 mV | ramp | open |
-| Start-up, supply to slope within 1% | ≤ 1000 ns | no figure | no figure | 116.4 to 159.4 ns (5 of 8 samples) | ramp | open |
-| Tracking-loop phase margin | ≥ 55° | 75.9° | 84.6° | 67.1° | loop | met |
-| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.73 ps | 0.66 ps | 0.79 ps | noise | within the stretch limit |
-| Duty after calibration, on-time bench | 47 to 53% | 49.5% | 47.7% | 51.3% | ontime | search ends at code 0 at ss_cold |
-| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 44.3% | 43.3% | 48.2% | ontime | open |
-| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 37.6% | 34.4% | 43.5% | ontime | open |
+| Ramp swing, nominal and 8 mismatch samples | 170 to 230 mV | 197.2 to 203.3 mV | 182.7 to 189.9 mV | 208.9 to 215.7 mV | ramp | met |
+| Start-up, supply to slope within 1% | ≤ 1000 ns | 143.4 to 187.4 ns | 141.4 to 176.4 ns | 160.4 to 171.4 ns | ramp | met |
+| Tracking-loop phase margin | ≥ 55° | 75.6° | 86.8° | 70.4° | loop | met |
+| Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.63 ps | 0.64 ps | 0.65 ps | noise | within the stretch limit |
+| Duty after calibration, on-time bench | 47 to 53% | 52.96% | 55.53% | 50.54% | ontime | open at ss_cold |
+| Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 46.1% | 45.2% | 44.6% | ontime | open |
+| Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 39.4% | 37.0% | 41.2% | ontime | open |
 | DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
 
-At tt and ss_cold the ramp bench's multiplexer stand-in at times loses its clear from the comparator, so a ramp runs on to the next cycle and the bench gives no swing or settling. The calibrated trim code is 21 of 31 at tt, 0 at ss_cold and 26 at ff_hot, with a step of 10.6, 7.9 and 21.6 ps at T/2.
+The whole-circuit benches stop at their loop check, which compares the slope on C_A between 0.985 and 0.955·VREF before reset release with the last eight ramps: 7.76%, 8.86% and 3.40% at tt, ss_cold and ff_hot against 0.1%. At tt the loop has settled by about 80 ns, but in that window the slope moves by about 1.5% with the code.
 
-Block figures from the ramp bench (range over the 8 mismatch samples):
+Figures read from pi's own record with its loop check set aside (a scratch analysis of the same run, not a sign-off figure):
 
-| Figure | Budget | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| comparator delay at the threshold | ≤ 350 ps at ss_cold | 227 to 246 ps | 338 to 368 ps | 178 ps (one sample) |
-| swing of C_A or C_B alone | equal | 153.4 to 188.2 mV | 197.0 to 207.6 mV | 181.0 to 191.6 mV |
-| next capacitor at its start, after code 31 | within 0.5 mV of VREF | -5.0 to -3.0 mV | +0.47 to +0.52 mV | -3.5 to -0.9 mV |
-| next capacitor at its start, after code 0 | within 0.5 mV of VREF | -10.0 to +0.36 mV | -4.9 to -2.0 mV | +0.15 to +0.19 mV |
-| core current from VDD | | 1952 to 2067 µA | 1269 to 1375 µA | 2663 to 2690 µA |
+| Figure | tt | ff_hot |
+|---|---|---|
+| DNL at the 16 codes | -1.04 LSB (31/32) | 1.99 LSB |
+| duty, cycles 64 to 80 after release | 52.98% | 47.70% |
+| bad steps (steps and wrong intervals) | 48 | 51 |
+| power | 3.91 mW | 4.87 mW |
+| odd against even output interval | 2.6 ps | 2.3 ps |
 
-In the whole circuit (pi at tt, same run) the slope seen on CIN between 0.945 and 0.845·VREF depends on the tap, about 0.74 mV/ps near taps 15 and 16 against 0.87 mV/ps at tap 0, and at reset release it was still rising by about 0.1% every 2 ns, so pi stops at its loop check (0.935% at tt and 0.449% at ff_hot against 0.1%). At ss_cold, which now starts without an operating point, ramps are lost.
+Within each quadrant at tt the first 15 codes are spaced about 9.3 ps and the last 15 about 6.8 ps, because the ramp is slower over its first tens of millivolts, so the boundary steps come out short (31 to 32 moves by -0.3 ps).
+
+Block figures:
+
+| Figure | Budget | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| comparator delay, tap 0 / tap 31 | ≤ 400 ps at ss_cold | 260 / 262 ps | 314 / 315 ps | 195 / 198 ps | design bench `comp` |
+| comparator delay change across the window | ≤ 1.2 ps | -1.7 ps | -0.6 ps | -2.3 ps | design bench `comp` |
+| comparator offset σ, 20 samples | ≤ 1.5 mV | 5.9 mV | | | `comp_offset` |
+| comparator current | ≤ 150 µA | 257 µA | | | design bench `comp` |
+| comparator delay in the core, each channel | | 270.8 ps | 326.2 ps | 221.5 ps | ramp bench, nominal |
+| start to tap 0 | | 237 ps | 289 ps | 218 ps | ramp bench, nominal |
+| trim code at the end of the search | 3 to 28 | 21 | 0 | 25 | ontime |
+| trim step at T/2 | ≤ 20 ps | 14.2 ps | 2.5 ps | 20.6 ps | ontime |
+| odd against even at OUT, on-time bench | ≤ 1 ps | -3.0 ps | -4.2 ps | -2.2 ps | ontime (square-wave cmpgated) |
+
+Cycle timing from one run of the timing bench at tt during design (`signoff sim bench/blocks.toml timing`, on a state between commits 8382c1f and 5c3bc33 with the stretched register clocks but before the later reset and loop changes, and with the loop still settling because the typed start conditions did not yet take effect). It has not been repeated on the final schematic or at the other corners:
+
+| Figure | Budget | tt |
+|---|---|---|
+| quadrant select change after the phase edge | 300 to 650 ps | 537 to 604 ps |
+| ramp node at its own edge, tap 31 | above the sink's compliance | 0.528 V, slope 1.00 of the window's |
+| tap change before its own next crossing | ≥ 550 ps | 1351 ps |
+| comparator low before its own next start | ≥ 200 ps | 381 ps |
+| capacitor at its start after code 0 / code 31 | within 0.5 mV of VREF | -0.36 / -0.74 mV |
+| VREF at starts and crossings | within 0.5 mV | -2.2 mV |
+| threshold at a crossing against its settled level | | -3 mV in steady codes, up to -21 mV just after a tap change |
 
 ## Known limitations
 
-- The hand-over loop does not fit in one period at tt. After a code-31 crossing the comparator edge, the clear of the old start and the hand-over of CIN take about 340 ps, so the next capacitor, which waits for CIN, leaves VREF about 100 ps late, and every cycle at a code near 31 is late by that much (scratch deck of the multiplexer, DAC, ramp and comparator with an ideal sink bias, tt, not kept in the project). The whole-circuit benches therefore give no figures yet.
-- After a code-31 ramp the next capacitor starts 3.0 to 5.0 mV (tt) and 0.9 to 3.5 mV (ff_hot) below VREF in the ramp bench, against 0.5 mV.
-- The core draws about 2.0 mA from VDD at tt, mostly in the 72 µm reset switches of the ramp and their drivers, so the power row is not expected to be met.
-- The comparator takes 236, 296 and 161 ps at tt, ss_cold and ff_hot in its design bench (`signoff sim bench/blocks.toml comp` on commit 8e71f22, schematic), about 90 ps more at tt than the hand-over loop allows; its recovery margin at ss_cold is 245 ps against 250 ps, and its delay changes by 1.9 ps (tt) and 1.7 ps (ss_cold) across the window against 1.2 ps.
-- The on-time generator's search ends at code 0 at ss_cold and its supply compensation is too weak.
+- The quadrant register can take no select at all when its clock meets the moment H moves between two one-hot targets, and the multiplexer then stops for good (timing bench at tt, design notes). This is the first thing to mend.
+- The whole-circuit benches give no figures: their loop check does not pass (see above), and at ss_cold the loop has not settled by reset release.
+- The ramp is slower over its first tens of millivolts, so codes in the first half of a quadrant are spaced wider than those in the second, and the boundary steps come out short.
+- The comparators' offset σ is 5.9 mV, so the two channels' edges alternate; the odd-against-even interval at OUT is not yet measured with mismatch.
+- The delay line's trim does not reach T/2 at ss_cold, and its supply compensation is gone.
+- Power is about 3.9 mW at tt (read with pi's loop check set aside), against 3.0 mW.
+- CODE changes other than ±1 code a cycle and +32 are outside the allowed use.

@@ -123,6 +123,8 @@ Figures in this section are from design benches and scratch decks at the corner 
 
 **Holding register too late for the quadrant register at ss_cold.** At ss_cold a tap-0 crossing before a step back gives its gated edge about 150 ps after the next ramp's phase edge (start 210 ps, ramp to tap 0 about 330 ps, comparator 314 ps). H and the four gates of next-state logic after it could not settle before the quadrant register sampled 250 ps after that edge, and the first multiplexer of the two-channel core started wrong ramps at ss_cold (clock bench). CODE[6:5] is now decoded into a one-hot target before H, since CODE settles long before the gated edge, which leaves one AOI gate and an inverter after H, and two more stages put the quadrant clock about 100 ps later.
 
+**Quadrant register stuck at no select.** In the timing bench at tt, with the loop still unsettled (0.72 mV/ps) and so a late crossing, the gated edge of a code-31 ramp came 10 ps before the next ramp's phase edge, and at the step from 31 to 32 the quadrant register took 0000: sel0 cleared and sel1 never set. The quadrant clock is the selected phase's NAND3 with its latched select, so with no select latched it never comes again and the multiplexer stops. The clock bench at tt, with stand-ins, shows how it can happen: each time H moves from one target to another, the one-hot target passes through 0000 for about 20 ps and the next-state logic for about 30 ps, and a quadrant clock edge that meets that gap stores no select. Open, and the first thing to mend: next-state logic that cannot pass through no select, a recovery that sets quadrant 0 when no select has been latched for a few hundred picoseconds, and H settled well before the quadrant clock at every corner.
+
 **Reset too slow at ss_cold.** With a four-stage sharing window and a 500 Ω refill resistor, the reservoir sat about 130 mV below VREF at ss_cold, sharing ended with the capacitor near 0.79 V, and the 12 µm VREF switch took the rest slowly. After a tap-31 ramp the comparator returned low only about 10 ps before its channel's next phase edge, and in the ramp bench every third ramp of a channel was lost (`signoff sim signoff/cuari.toml ramp --corner ss_cold`). A 48 µm sharing switch made it worse, because its larger gate slowed the sharing window further. Sharing now lasts six stages and the refill resistor is 250 Ω: in a scratch copy of the ramp bench at ss_cold the capacitor reaches 0.93 V by sharing, the comparator is low 320 ps before the next start, and no ramp is lost.
 
 **Tracking loop at 54.8° at ff_hot.** The new sink units, replica and loads moved the averaged switched-capacitor resistance from 4.1 to 5.3 kΩ at tt, and the loop's phase margin fell to 62.1° at tt and 54.8° at ff_hot (loop bench), below the 55° row. The Miller capacitor is now 1.2 pF instead of 0.7 pF: 75.6°, 86.8° and 70.4° at tt, ss_cold and ff_hot.
@@ -188,6 +190,8 @@ Settling figures in this section are from a scratch deck of the track block with
 **Ramp bench's multiplexer stand-in.** The stand-in started each ramp 50 ps after ck0 and moved the turn 60 ps after the running start fell, while the multiplexer now starts a ramp about 190 ps after its phase edge at tt and moves the turn a quarter period after the start, before the crossing. With the ramp now waiting for CIN, the stand-in's short start left no time for the hand-over after a code-31 crossing. The stand-in now starts 190 ps after ck0 and moves the turn 60 ps after each ck90 edge. Its clear of a ramp still running at the next cycle sampled at the ck0 edge and, with the later start, cleared every second start, so it now samples 150 ps after ck0, where the multiplexer's next window clears such a ramp, and is a 20 ps pulse.
 
 **Missing calibration library not caught.** A whole-circuit run from a copy of the project without the built co-simulation library ran to the end with d_cosim unloaded and the logic's outputs held low, so done never rose. The whole-circuit procedure now stops with an error when the library is missing.
+
+**Typed start conditions ignored.** The whole-circuit decks start under uic from conditions typed with .ic, but ngspice turns .ic into device initial conditions under uic, which the kit's OSDI devices do not take, so every node started at zero (the switched node at 0.02 V and the regulated PMOS gate at 1.19 V at t = 0) and each run repeated the loop's whole start-up; the ramps barely moved for 40 ns at tt and 80 ns at ss_cold, and pi and the walk stopped at their loop check. Each typed node is now held at its value through 10 Ω by a bench source for the first 3 ns; in a 30 ns scratch run of the walk deck at tt the nodes sit at their typed values at 1 ns and the ramps run at 0.77 to 0.85 mV/ps from the start.
 
 ## Whole circuit
 
