@@ -80,9 +80,10 @@ let return_top = (low_top - back_top)*1e12
 let return_bottom = (low_bottom - back_bottom)*1e12
 let return = max(return_top, return_bottom)
 
-* While the ramp runs on below tap 31, out must stay high
+* While the ramp runs on below tap 31, and until the reset has brought it back near the
+* threshold, out must stay high
 let hold_from = out_bottom + 50e-12
-meas tran hold_min min v(out) from=$&hold_from to=9.7025n
+meas tran hold_min min v(out) from=$&hold_from to=9.78n
 
 * Input capacitance: the charge drawn through vsense while the ramp moves 20 mV, less the
 * 300 fF of the bench, at the crossing and 100 mV above and below tap 31

@@ -90,10 +90,10 @@ Block figures:
 
 | Figure | Budget | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| comparator delay, tap 0 / tap 31 | ≤ 400 ps at ss_cold | 260 / 262 ps | 314 / 315 ps | 195 / 198 ps | design bench `comp` |
-| comparator delay change across the window | ≤ 1.2 ps | -1.7 ps | -0.6 ps | -2.3 ps | design bench `comp` |
+| comparator delay, tap 0 / tap 31 | ≤ 400 ps at ss_cold | 281 / 284 ps | 340 / 341 ps | 223 / 225 ps | design bench `comp` |
+| comparator delay change across the window | ≤ 1.2 ps | -2.3 ps | -1.1 ps | -2.2 ps | design bench `comp` |
 | comparator offset σ, 20 samples | ≤ 1.5 mV | 5.9 mV | | | `comp_offset` |
-| comparator current | ≤ 150 µA | 257 µA | | | design bench `comp` |
+| comparator current | ≤ 150 µA | 258 µA | 227 µA | 311 µA | design bench `comp` |
 | comparator delay in the core, each channel | | 270.8 ps | 326.2 ps | 221.5 ps | ramp bench, nominal |
 | start to tap 0 | | 237 ps | 289 ps | 218 ps | ramp bench, nominal |
 | trim code at the end of the search | 3 to 28 | 21 | 0 | 25 | ontime |

@@ -107,7 +107,7 @@ Figures in this section are from the comparator bench (`signoff sim signoff/cuar
 
 Figures in this section are from design benches and scratch decks at the corner named, on the schematic, as each entry says.
 
-**Comparator sized for offset was too slow.** A first comparator for the two-channel core had a 20 µm² input pair, for an offset σ near 1.5 mV, with 7.3 kΩ loads and a mirror-loaded second stage. Its preamplifier outputs carried about 50 fF, so its time constant was near 380 ps, and in its bench the output took 700 ps at tt and 863 ps at ss_cold at tap 0 and did not rise within the cycle at tap 31 (offset σ 1.53 mV over 20 fixed-seed samples at tt). The pair also drew its gate charge through the tree's output resistance as the ramp approached, which pulled VDAC by 13 mV at tap 0 and 28 mV at tap 31 behind 1 kΩ, tens of picoseconds that depend on the tap. A slower preamplifier has a second problem: tap 0 crosses only 60 ps after the ramp starts, before a stage with a pole much above 20 ps has reached its steady lag, so tap 0 comes earlier than tap 31 by tens of picoseconds. A preamplifier with 8 kΩ loads measured -9 to -11 ps across the window. The comparator is now the second circuit's fast chain with a 12 by 0.4 µm pair, 4 kΩ loads and a level output: 260, 314 and 195 ps at tt, ss_cold and ff_hot, -1.7, -0.6 and -2.3 ps across the window and 257 µA at tt (design bench `comp`). Its offset σ is 5.9 mV over 20 fixed-seed samples at tt (`comp_offset`), against the 1.5 mV budget. Doubling the pair to 24 by 0.4 µm gave 3.8 mV but -12 ps across the window. Open.
+**Comparator sized for offset was too slow.** A first comparator for the two-channel core had a 20 µm² input pair, for an offset σ near 1.5 mV, with 7.3 kΩ loads and a mirror-loaded second stage. Its preamplifier outputs carried about 50 fF, so its time constant was near 380 ps, and in its bench the output took 700 ps at tt and 863 ps at ss_cold at tap 0 and did not rise within the cycle at tap 31 (offset σ 1.53 mV over 20 fixed-seed samples at tt). The pair also drew its gate charge through the tree's output resistance as the ramp approached, which pulled VDAC by 13 mV at tap 0 and 28 mV at tap 31 behind 1 kΩ, tens of picoseconds that depend on the tap. A slower preamplifier has a second problem: tap 0 crosses only 60 ps after the ramp starts, before a stage with a pole much above 20 ps has reached its steady lag, so tap 0 comes earlier than tap 31 by tens of picoseconds. A preamplifier with 8 kΩ loads measured -9 to -11 ps across the window. The comparator is now the second circuit's fast chain with a 12 by 0.4 µm pair, 4 kΩ loads and a level output. In scratch copies of its bench it took 260, 314 and 195 ps at tt, ss_cold and ff_hot; the committed schematic, with its wire load on the second-stage output, takes 281, 340 and 223 ps at tap 0, changes by -2.3, -1.1 and -2.2 ps across the window and draws 258 µA at tt (design bench `comp`). Its offset σ is 5.9 mV over 20 fixed-seed samples at tt (`comp_offset`), against the 1.5 mV budget. Doubling the pair to 24 by 0.4 µm gave 3.8 mV but -12 ps across the window. Open.
 
 **Level output stuck high at ff_hot.** With the self-timed pulse gone, the first output inverter must switch above the floor of the second-stage output, which rests near 0.55 V at 1.32 V, fast and hot. With the pulse circuit's low threshold the output never fell. The first inverter now has a 4 µm PMOS against a 1.5 µm NMOS, a threshold near 0.7 V.
 
