@@ -50,21 +50,13 @@ foreach name {a b} {
 }
 
 # Start delay to tap 0 and comparator delay, each channel over its final four ramps
-proc mean_of_last {values count} {
-    ramp::require {[llength $values] >= $count} "[llength $values] values, fewer than $count"
-    set sum 0.0
-    foreach value [lrange $values end-[expr {$count - 1}] end] {
-        set sum [expr {$sum + $value}]
-    }
-    return [expr {$sum / $count}]
-}
 foreach name {a b} {
     set finalStarts [lrange $starts($name) end-4 end-1]
     set top [waveform::crossings $times $node($name) [expr {0.952 * $vref}] fall]
     set startDelays [lmap pair [timing::delays $top $finalStarts] {
         expr {[lindex $pair 0] < [lindex $finalStarts end] + $period ? [lindex $pair 1] : [continue]}
     }]
-    figure t1_${name}_ps {format %.2f [expr {[mean_of_last $startDelays 4] * 1e12}]}
+    figure t1_${name}_ps {format %.2f [expr {[ramp::mean_of_last $startDelays 4] * 1e12}]}
     set difference [lmap c $node($name) d [waveform::column $wave v(vdac_$name)] {expr {$c - $d}}]
     set crossings [waveform::crossings $times $difference 0.0 fall]
     set fired [waveform::crossings $times [waveform::column $wave v(cmp_$name)] $half rise]
@@ -74,7 +66,7 @@ foreach name {a b} {
     set comparatorDelays [lmap pair [timing::delays $fired $finalCrossings] {
         expr {[lindex $pair 0] < [lindex $finalCrossings end] + $period ? [lindex $pair 1] : [continue]}
     }]
-    figure comparator_delay_${name}_ps {format %.2f [expr {[mean_of_last $comparatorDelays 4] * 1e12}]}
+    figure comparator_delay_${name}_ps {format %.2f [expr {[ramp::mean_of_last $comparatorDelays 4] * 1e12}]}
 }
 
 # Each capacitor against VREF at its own start, every ramp after a code-31 crossing

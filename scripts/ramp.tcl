@@ -133,3 +133,13 @@ proc ramp::worst {values} {
     }
     return $worst
 }
+
+# Mean of the last count values; fewer values is an error
+proc ramp::mean_of_last {values count} {
+    ramp::require {[llength $values] >= $count} "[llength $values] values, fewer than $count"
+    set sum 0.0
+    foreach value [lrange $values end-[expr {$count - 1}] end] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / $count}]
+}

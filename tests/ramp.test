@@ -84,3 +84,11 @@ test ramp-error-before-uneven {a loop check takes ramps a quarter period early o
 test ramp-mean-invalid {a ramp that misses the window gives no mean} -body {
     ramp::mean_slope [ramp_cycles ramp_short.txt] 8
 } -returnCodes error -match glob -result {*misses the measuring window}
+
+test ramp-mean-of-last {the mean of the last values only, not of all or of the first} -body {
+    list [ramp::mean_of_last {100 1 3} 2] [ramp::mean_of_last {1 3 100} 2]
+} -result {2.0 51.5}
+
+test ramp-mean-of-last-too-few {fewer values than asked for fails} -body {
+    ramp::mean_of_last {1 2 3} 4
+} -returnCodes error -match glob -result {*fewer than 4}

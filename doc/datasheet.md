@@ -94,8 +94,9 @@ Block figures:
 | comparator delay change across the window | ≤ 1.2 ps | -2.3 ps | -1.1 ps | -2.2 ps | design bench `comp` |
 | comparator offset σ, 20 samples | ≤ 1.5 mV | 5.9 mV | | | `comp_offset` |
 | comparator current | ≤ 150 µA | 258 µA | 227 µA | 311 µA | design bench `comp` |
-| comparator delay in the core, each channel | | 270.8 ps | 326.2 ps | 221.5 ps | ramp bench, nominal |
-| start to tap 0 | | 237 ps | 289 ps | 218 ps | ramp bench, nominal |
+| comparator delay in the core, channel A / B | | 271.1 / 271.2 ps | 326.2 / 326.2 ps | 221.5 / 221.5 ps | ramp bench, nominal, CI run |
+| start to tap 0, channel A / B | | 235.0 / 235.1 ps | 288.8 / 288.7 ps | 218.0 / 218.1 ps | ramp bench, nominal, CI run |
+| capacitor at its start against VREF, after tap 31 | within 0.5 mV | -0.54 mV | -7.30 mV | +0.86 mV | ramp bench, nominal, CI run |
 | trim code at the end of the search | 3 to 28 | 21 | 0 | 25 | ontime |
 | trim step at T/2 | ≤ 20 ps | 14.2 ps | 2.5 ps | 20.6 ps | ontime |
 | odd against even at OUT, on-time bench | ≤ 1 ps | -3.0 ps | -4.2 ps | -2.2 ps | ontime (square-wave cmpgated) |
@@ -119,5 +120,6 @@ Cycle timing from one run of the timing bench at tt during design (`signoff sim 
 - The ramp is slower over its first tens of millivolts, so codes in the first half of a quadrant are spaced wider than those in the second, and the boundary steps come out short.
 - The comparators' offset σ is 5.9 mV, so the two channels' edges alternate; the odd-against-even interval at OUT is not yet measured with mismatch.
 - The delay line's trim does not reach T/2 at ss_cold, and its supply compensation is gone.
+- The noise bench stands in for the switched-capacitor branch with a resistor set at its tt value, so its slope is 0.68 and 0.99 mV/ps at ss_cold and ff_hot instead of about 0.76 and 0.86, and its jitter estimates there are off by as much.
 - Power is about 3.9 mW at tt (read with pi's loop check set aside), against 3.0 mW.
 - CODE changes other than ±1 code a cycle and +32 are outside the allowed use.
