@@ -266,7 +266,8 @@ was reviewed by hand with the second circuit's measured delays.
      - Each channel has its own cascoded sink of five 22 µm² units steered against the RAMPB
        dummy, so no start waits for the other channel.
      - ``timing`` (node_at_edge_tap31, slope_at_edge_ratio, each channel), one design run at
-       tt; ``pi`` (dnl_lsb) gives no figure yet
+       tt. Fails: ``pi`` (dnl_lsb) prints no figure, but in other whole-circuit runs at
+       ss_cold the settled boundary steps go backwards
    * - T2
      - A reset burst from VREF after code 31 at ss_cold cannot end before the other channel
        starts, so that channel starts millivolts low.

@@ -23,7 +23,7 @@ The datasheet is `doc/datasheet.md`. Failures met while designing are kept in `d
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. No figure comes from an extracted layout or from the real-number model, which is not built yet. Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-Both ramp channels run one ramp a cycle from power-up at every corner, the tracking loop settles within 190 ns, and the swing holds at every corner with mismatch. The whole circuit runs through all of pi's codes at tt and ff_hot, but pi and the walk stop at their loop check, so the whole-circuit rows have no figure yet (see `signoff/pending` and the design notes).
+Both ramp channels run one ramp a cycle from power-up at every corner, the tracking loop settles within 190 ns, and the swing holds at every corner with mismatch. The whole circuit does not yet step its codes correctly. Its DNL and function rows fail at every corner, and its power at tt is over the limit (see the datasheet's known limitations). pi and the walk themselves print no figure, because they stop at their loop check.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -32,11 +32,13 @@ Both ramp channels run one ramp a cycle from power-up at every corner, the track
 | Tracking-loop phase margin | ≥ 55° | 75.6° | 86.8° | 70.4° | loop | met |
 | Random jitter (stretch), estimate from .noise | ≤ 0.8 ps | 0.63 ps | 0.64 ps | 0.65 ps | noise | within the stretch limit |
 | Duty after calibration, on-time bench | 47 to 53% | 53.0% (code 21) | 55.5% (code 0) | 50.5% (code 25) | ontime | open at ss_cold |
-| DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
+| DNL and function on the whole circuit | see `signoff/cuari.limits.toml` | fails | fails | fails | pi, walk | open |
+| Duty on the whole circuit | 47 to 53% | no figure | no figure | no figure | pi | open |
+| Power on the whole circuit | ≤ 3.0 mW at tt | fails | | | pi | open |
 
 Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit fefc383, with 8 fixed-seed mismatch samples at each corner for the ramp bench.
 
-Read from pi's own record with its loop check set aside, which is not a sign-off figure, the whole circuit at tt gives DNL -1.04 LSB (at 31/32), duty 52.98%, 48 bad steps, 3.91 mW and an odd-against-even difference of 2.6 ps, and at ff_hot DNL 1.99 LSB and duty 47.7%. Within each quadrant the first 15 codes are spaced about 9.3 ps and the last 15 about 6.8 ps at tt, because the ramp is slower over its first tens of millivolts.
+The figures read from pi's own record with its loop check set aside, which are not sign-off figures, are in the datasheet's results.
 
 ## Using it
 

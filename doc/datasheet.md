@@ -31,9 +31,9 @@ Each phase holds its quadrant's select bit in a latch while the phase is high, a
 
 The code path is a pipeline with a latency of two output cycles. At a channel's gated edge its own tap register takes CODE[4:0] and the holding register takes the target quadrant, decoded from CODE[6:5]. The quadrant register takes the next select from the holding register two stages after the quadrature edge that follows the next ramp's phase edge, and moves at most one quadrant a cycle, so ramp k + 2 runs on the channel of ramp k with the tap and quadrant of one CODE sample. A code that the CDR launches after OUT edge n therefore first sets the delay of edge n + 3, which the whole-circuit benches take into account.
 
-| CODE change from one OUT cycle to the next | Specified behaviour |
+| CODE change from one OUT cycle to the next | Behaviour |
 |---|---|
-| +1 or -1 code, across quadrant boundaries and the wrap too | exact |
+| +1 or -1 code | not yet exact. After a step across a quadrant boundary or the wrap one or two output intervals are wrong, at ss_cold an output edge is lost, and some steps inside a quadrant go backwards (Known limitations) |
 | +32 codes | exact |
 | any other change | one or two output intervals may be wrong; OUT keeps running and is right from the third cycle |
 
@@ -70,9 +70,11 @@ Every figure is from a schematic simulation at the corner named, with trapezoida
 | Duty after calibration, on-time bench | 47 to 53% | 52.96% | 55.53% | 50.54% | ontime | open at ss_cold |
 | Duty at 1.32 V after calibration at 1.20 V | 47 to 53% | 46.1% | 45.2% | 44.6% | ontime | open |
 | Duty at 1.32 V after calibration at 1.08 V | 47 to 53% | 39.4% | 37.0% | 41.2% | ontime | open |
-| DNL, duty, power, function on the whole circuit | see `signoff/cuari.limits.toml` | no figure | no figure | no figure | pi, walk | open |
+| DNL and function on the whole circuit | see `signoff/cuari.limits.toml` | fails | fails | fails | pi, walk | open |
+| Duty on the whole circuit | 47 to 53% | no figure | no figure | no figure | pi | open |
+| Power on the whole circuit | ≤ 3.0 mW at tt | fails | | | pi | open |
 
-The whole-circuit benches stop at their loop check, which compares the slope on C_A between 0.985 and 0.955·VREF before reset release with the last eight ramps: 7.76%, 8.86% and 3.40% at tt, ss_cold and ff_hot against 0.1%. At tt the loop has settled by about 80 ns, but in that window the slope moves by about 1.5% with the code.
+The whole-circuit benches print no figure, because they stop at their loop check, which compares the slope on C_A between 0.985 and 0.955·VREF before reset release with the last eight ramps: 7.76%, 8.86% and 3.40% at tt, ss_cold and ff_hot against 0.1%. At tt the loop has settled by about 80 ns, but in that window the slope moves by about 1.5% with the code. Nonetheless the circuit fails the DNL and function rows at every corner and the power row at tt, as read from pi's record below and, for DNL and function, as seen in other runs of the whole circuit (Known limitations).
 
 Figures read from pi's own record with its loop check set aside (a scratch analysis of the same run, not a sign-off figure):
 
@@ -84,7 +86,7 @@ Figures read from pi's own record with its loop check set aside (a scratch analy
 | power | 3.91 mW | 4.87 mW |
 | odd against even output interval | 2.6 ps | 2.3 ps |
 
-Within each quadrant at tt the first 15 codes are spaced about 9.3 ps and the last 15 about 6.8 ps, because the ramp is slower over its first tens of millivolts, so the boundary steps come out short (31 to 32 moves by -0.3 ps).
+Within each quadrant at tt the first 15 codes are spaced about 9.3 ps and the last 15 about 6.8 ps, which we attribute to the ramp being slower over its first tens of millivolts, and the step from 31 to 32 is -0.3 ps. The 16 codes of pi hold no code 30, so this record cannot show the backward step from 30 to 31 that such a walk finds at tt.
 
 Block figures:
 
@@ -116,8 +118,10 @@ Cycle timing from one run of the timing bench at tt during design (`signoff sim 
 ## Known limitations
 
 - The quadrant register can take no select at all when its clock meets the moment H moves between two one-hot targets, and the multiplexer then stops for good (timing bench at tt, design notes). This is the first thing to mend.
-- The whole-circuit benches give no figures: their loop check does not pass (see above), and at ss_cold the loop has not settled by reset release.
-- The ramp is slower over its first tens of millivolts, so codes in the first half of a quadrant are spaced wider than those in the second, and the boundary steps come out short.
+- Code steps fail on the whole circuit at every corner. At tt the boundary step from 31 to 32 comes out short, and a walk upward through all 128 codes, several cycles a code, fails, going backwards from code 30 to code 31. At ff_hot the worst step of pi's codes is long. At ss_cold the settled boundary steps go backwards.
+- At ss_cold OUT loses an edge at every step of +1 or -1 code across a quadrant boundary or the wrap, and the output intervals next to the lost edge are wrong too. This holds whether the CDR launches CODE early or late in the cycle.
+- A code's settled delay depends on what its channel ran in the cycles before. After the step from code 30 to code 31 at tt the first edge lands about where code 31 belongs, and the following edges drift earlier over several cycles until code 31 settles before code 30. The slower start of the ramp, to which we attribute the wider spacing of a quadrant's first codes, does not explain this, and the cause is not yet known.
+- pi and the walk print no sign-off figure, because their loop check does not pass (see above), and at ss_cold the loop has not settled by reset release. The failures above are read from pi's record with the check set aside and from other runs of the whole circuit with CODE from a CDR model clocked by OUT.
 - The comparators' offset σ is 5.9 mV, so the two channels' edges alternate; the odd-against-even interval at OUT is not yet measured with mismatch.
 - The delay line's trim does not reach T/2 at ss_cold, and its supply compensation is gone.
 - The noise bench stands in for the switched-capacitor branch with a resistor set at its tt value, so its slope is 0.68 and 0.99 mV/ps at ss_cold and ff_hot instead of about 0.76 and 0.86, and its jitter estimates there are off by as much.
