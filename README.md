@@ -36,7 +36,7 @@ Both ramp channels run one ramp a cycle from power-up at every corner, the track
 | Duty on the whole circuit | 47 to 53% | no figure | no figure | no figure | pi | open |
 | Power on the whole circuit | ≤ 3.0 mW at tt | fails | | | pi | open |
 
-Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit fefc383, with 8 fixed-seed mismatch samples at each corner for the ramp bench.
+Conditions: tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 100 C. Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit fefc383, with 8 fixed-seed mismatch samples at each corner for the ramp bench. The whole-circuit benches printed no figure in that run, so each "fails" is read from pi's record of it with the loop check set aside (tt and ff_hot) or, at ss_cold, from other runs of the whole circuit with CODE from a CDR model clocked by OUT, as the datasheet's results and known limitations say.
 
 The figures read from pi's own record with its loop check set aside, which are not sign-off figures, are in the datasheet's results.
 

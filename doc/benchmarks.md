@@ -6,14 +6,16 @@ Simulation time is what limits the whole-circuit benches, so the cost of each is
 
 | Bench | Circuit | Simulated | CPU a run | Runs in CI | Run |
 |---|---|---|---|---|---|
-| ramp | core with two channels from power-up: track, ramp, both comparators; XSPICE set-reset stand-in for qmux | 200 ns | 192 to 326 s, 120 CPU-minutes over the 27 runs | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the CI run below |
-| loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | about 35 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
+| ramp | core with two channels from power-up: track, ramp, both comparators; XSPICE set-reset stand-in for qmux | 200 ns | 78 to 105 s, 42 CPU-minutes over the 27 runs | 27 (8 mismatch samples and the nominal one at three corners) | `cpu_s` of each run in the CI run below |
+| loop | tracking block in a 40 ns transient, then the averaged loop in AC | 40 ns and AC | 10 to 12 s | 3 | `signoff sim signoff/cuari.toml loop --corner C --samples 0` |
 | noise | DAC, frozen ramp and comparators, .noise | AC | a few seconds | 3 | `signoff sim signoff/cuari.toml noise --corner C --samples 0` |
-| ontime | on-time generator, calibration logic and the tracking loop, reset released at 64 ns | 148 ns, three supply runs | about 13, 13 and 21 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
-| pi | whole circuit with the logic in d_cosim, reset released at 70 ns | 274 ns | about 49, 31 and 55 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
-| walk | whole circuit with the logic in d_cosim, reset released at 70 ns | 261 ns | about 44 CPU-minutes at tt | 1 | the CI run below |
+| ontime | on-time generator, calibration logic and the tracking loop, reset released at 64 ns | 148 ns, three supply runs | about 4.7, 4.8 and 7.1 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
+| pi | whole circuit with the logic in d_cosim, reset released at 70 ns | 274 ns | about 17, 11 and 20 CPU-minutes at tt, ss_cold and ff_hot | 3 | the CI run below |
+| walk | whole circuit with the logic in d_cosim, reset released at 70 ns | 261 ns | about 16 CPU-minutes at tt | 1 | the CI run below |
 
-The CI run is `.ci/run` on a clean clone of commit fefc383 with an empty HOME, on eight cores: it ended SIGNOFF OPEN with exit 0 after 3914 s (65 minutes), with 74 unit tests passed. Each simulation runs on one core, so the wall time of each run, taken from its files, stands for its CPU time; some of the time one more design run shared the machine. The benches took about 348 CPU-minutes in all: ramp 120, pi 135, walk 44, on-time 47, loop and noise about 2. That is just under the 350 CPU-minute target, but CI took 65 minutes against 60, and pi at ff_hot took about 55 CPU-minutes against 50 for one run. These are listed in `signoff/pending` (ci_time). pi and the walk stopped at their loop check after the full simulation, so their cost is that of a complete run.
+The CI run is `.ci/run` on a clean clone of commit 6aed710 with an empty HOME, on eight cores. It ended SIGNOFF OPEN with exit 0 after 1390 s (23 minutes), with 76 unit tests passed. The ramp figures are the `cpu_s` that each run printed. The other benches print no CPU time, and each simulation runs on one core, so the wall time of each run, taken from its files, stands for its CPU time. The benches took about 123 CPU-minutes in all (ramp 42, pi 48, walk 16, on-time 16.5, loop and noise under 1), and the longest run was pi at ff_hot with about 20 CPU-minutes, so CI is within 60 minutes and 350 CPU-minutes and every run within 50 CPU-minutes. pi and the walk stopped at their loop check after the full simulation, so their cost is that of a complete run.
+
+The circuit and the benches are the same as in the CI run of commit fefc383, which took 3914 s (65 minutes) and about 348 CPU-minutes, with pi at ff_hot about 55 CPU-minutes and the ramp runs 192 to 326 s of `cpu_s`. The ramp bench's own CPU time fell by about the same factor of 2.5 to 3 as the others, so the difference is in the machine, and the margin to the limits depends on it.
 
 ## Design benches outside sign-off
 
